@@ -1,0 +1,109 @@
+* cocshaper loop: phase margin of the input regulated cascode and of the three lossy-integrator loops
+.param trimcode = 16
+.param drawn = 0
+
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/include/sources.spice
+
+* the channel with every loop broken for AC and closed for DC
+Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
+X1 in sense z1 fb1 i1 it1 ib1 vdd 0 cdta_input
+X2 i1 z2 fb2 i2 it2 ib2 vdd 0 cdta_second
+X3 i2 z3 fb3 i3 it3 ib3 vdd 0 cdta_third
+Xout i3 out ibo vdd 0 output_stage
+Cdet in 0 10p
+Cadc out 0 1p
+
+* input loop: voltage injection between in and the amplifier's gate, whose impedance is far above in's
+Vinj sense in DC 0 AC 1
+
+* the cascode's extra current at the 500 fC peak, drawn from in and returned into z1 so z1 keeps its bias
+Idrawn in 0 {drawn}
+Ireturn vdd z1 {drawn}
+
+* integrator loops: each feedback copy reaches z through 1 GH for DC and is grounded for AC through 1 F
+Vfb1 fb1 fb1x 0
+Lfb1 fb1x z1 1G
+Cfb1 fb1x 0 1
+Iinj1 0 z1 DC 0 AC 0
+Vfb2 fb2 fb2x 0
+Lfb2 fb2x z2 1G
+Cfb2 fb2x 0 1
+Iinj2 0 z2 DC 0 AC 0
+Vfb3 fb3 fb3x 0
+Lfb3 fb3x z3 1G
+Cfb3 fb3x 0 1
+Iinj3 0 z3 DC 0 AC 0
+
+.control
+set num_threads=1
+
+* input loop idle, T = -v(in)/v(sense)
+ac dec 50 10k 10g
+let tin = -v(in)/v(sense)
+let gain = db(tin)
+let phase = 180/pi*cph(tin)
+meas ac fin when gain=0 fall=1
+meas ac pin find phase at=fin
+let pm_idle = 180 + pin
+let fin_mhz = fin/1e6
+echo "input_ugf_idle_mhz = $&fin_mhz"
+echo "input_pm_deg = $&pm_idle"
+
+* input loop with 20 uA through the cascode
+alterparam drawn = 20u
+reset
+ac dec 50 10k 10g
+let tin = -v(in)/v(sense)
+let gain = db(tin)
+let phase = 180/pi*cph(tin)
+meas ac fin20 when gain=0 fall=1
+meas ac pin20 find phase at=fin20
+let pm_loaded = 180 + pin20
+let fin20_mhz = fin20/1e6
+echo "input_ugf_20ua_mhz = $&fin20_mhz"
+echo "input_pm_deg = $&pm_loaded"
+
+* integrator loops, T = -i(fb)/i(inj), since fb sources current into z that falls as z rises, each in turn
+alterparam drawn = 0
+reset
+alter Vinj ac = 0
+alter Iinj1 ac = 1
+ac dec 50 1k 1g
+let t1 = -i(vfb1)
+let gain = db(t1)
+let phase = 180/pi*cph(t1)
+meas ac f1 when gain=0 fall=1
+meas ac p1 find phase at=f1
+alter Iinj1 ac = 0
+alter Iinj2 ac = 1
+ac dec 50 1k 1g
+let t2 = -i(vfb2)
+let gain = db(t2)
+let phase = 180/pi*cph(t2)
+meas ac f2 when gain=0 fall=1
+meas ac p2 find phase at=f2
+alter Iinj2 ac = 0
+alter Iinj3 ac = 1
+ac dec 50 1k 1g
+let t3 = -i(vfb3)
+let gain = db(t3)
+let phase = 180/pi*cph(t3)
+meas ac f3 when gain=0 fall=1
+meas ac p3 find phase at=f3
+let pm1 = 180 + ac3.p1
+let pm2 = 180 + ac4.p2
+let pm3 = 180 + p3
+let worst = pm1
+if pm2 < worst
+  let worst = pm2
+end
+if pm3 < worst
+  let worst = pm3
+end
+echo "integrator1_pm = $&pm1"
+echo "integrator2_pm = $&pm2"
+echo "integrator3_pm = $&pm3"
+echo "integrator_pm_deg = $&worst"
+.endc
+.end

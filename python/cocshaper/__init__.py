@@ -1,0 +1,1 @@
+"""Measurement scripts for the cocshaper pulse shaper."""

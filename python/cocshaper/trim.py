@@ -1,0 +1,225 @@
+"""Peaking-time trim of the cocshaper pulse shaper."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+N0 = 8
+CODE_MIN = 0
+CODE_MAX = 31
+TARGET_S = 1.00e-6
+FIT_CODES = (8, 24)
+SPAN_CODES = (0, 16, 31)
+SPAN_CORNER = "tt"
+MAX_PARALLEL = 4
+TIMEOUT_S = 600
+
+PROJECT_ROOT = Path(__file__).resolve().parents[2]
+
+
+class TrimError(Exception):
+    pass
+
+
+# Curve fit and code choice
+
+def fit(codes_and_times, n0=N0):
+    """Fit t = a + b/(n0 + code) through exactly two (code, t) points."""
+    points = list(codes_and_times)
+    if len(points) != 2:
+        raise ValueError(f"fit needs exactly two points, got {len(points)}")
+    (code1, time1), (code2, time2) = points
+
+    for code in (code1, code2):
+        if n0 + code <= 0:
+            raise ValueError(f"code {code} gives no bias current with n0 = {n0}")
+    for time in (time1, time2):
+        if not math.isfinite(time) or time <= 0:
+            raise ValueError(f"peaking time {time!r} is not a positive number")
+    if code1 == code2:
+        raise ValueError(f"both points are at code {code1}")
+
+    x1 = 1.0 / (n0 + code1)
+    x2 = 1.0 / (n0 + code2)
+    b = (time1 - time2) / (x1 - x2)
+    a = time1 - b * x1
+    if not b > 0:
+        raise ValueError(
+            f"peaking time does not fall with code (t({code1}) = {time1:g}, "
+            f"t({code2}) = {time2:g})")
+    return a, b
+
+
+def predict(a, b, code, n0=N0):
+    return a + b / (n0 + code)
+
+
+def choose_code(a, b, target=TARGET_S, n0=N0, lo=CODE_MIN, hi=CODE_MAX):
+    """Return the code in lo..hi whose predicted peaking time is nearest target."""
+    if not (math.isfinite(a) and math.isfinite(b) and b > 0):
+        raise ValueError(f"bad curve a = {a!r}, b = {b!r}")
+    lo = max(lo, CODE_MIN)
+    hi = min(hi, CODE_MAX)
+    if lo > hi or n0 + lo <= 0:
+        raise ValueError(f"empty code range {lo}..{hi}")
+
+    # Errors closer than 1e-9 of the target count as a tie, and a tie keeps
+    # the lower code (the slower setting). Without the margin, rounding in
+    # a + b/(n0 + code) would break an exact tie either way.
+    margin = 1e-9 * abs(target)
+    best_code = lo
+    best_error = abs(predict(a, b, lo, n0) - target)
+    for code in range(lo + 1, hi + 1):
+        error = abs(predict(a, b, code, n0) - target)
+        if error < best_error - margin:
+            best_code, best_error = code, error
+    return best_code
+
+
+# ngspice output
+
+def parse_figure(text, name):
+    """Return the number printed on the single line 'name = number'."""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=(.*)$", re.IGNORECASE)
+    values = [match.group(1).strip() for match in map(pattern.match, text.splitlines()) if match]
+    if not values:
+        raise ValueError(f"{name} not found")
+    if len(values) > 1:
+        raise ValueError(f"{name} printed {len(values)} times")
+
+    raw = values[0]
+    try:
+        value = float(raw)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {raw!r}")
+    return value
+
+
+# Simulation
+
+def deck_text(code, header, netlist, root=None):
+    root = Path(PROJECT_ROOT if root is None else root)
+    lines = [
+        f"* cocshaper trim point, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'spice' / 'cocshaper.spice'}",
+        f".param trimcode = {code}",
+        f".include {root / 'benches' / 'include' / 'pulse_tb.spice'}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice_runner(header, netlist, workdir):
+    """Return a function that simulates one code and gives back the log text."""
+    header = os.path.abspath(header)
+    netlist = os.path.abspath(netlist)
+    workdir = Path(os.path.abspath(workdir))
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def simulate(code):
+        deck = workdir / f"trim_code{code:02d}.spice"
+        log = workdir / f"trim_code{code:02d}.log"
+        deck.write_text(deck_text(code, header, netlist))
+
+        with open(log, "w") as log_file:
+            try:
+                result = subprocess.run(
+                    ["ngspice", "-b", str(deck)], cwd=workdir,
+                    stdin=subprocess.DEVNULL, stdout=log_file,
+                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            except subprocess.TimeoutExpired:
+                raise TrimError(f"code {code}: ngspice timed out after {TIMEOUT_S} s, see {log}") from None
+            except OSError as error:
+                raise TrimError(f"code {code}: cannot start ngspice ({error})") from None
+        if result.returncode != 0:
+            raise TrimError(f"code {code}: ngspice exited with {result.returncode}, see {log}")
+        return log.read_text(errors="replace")
+
+    return simulate
+
+
+def measure(simulate, code):
+    text = simulate(code)
+    try:
+        value = parse_figure(text, "peaking_us")
+    except ValueError as error:
+        raise TrimError(f"code {code}: {error}") from None
+    if value <= 0:
+        raise TrimError(f"code {code}: peaking_us = {value:g} is not positive")
+    return value
+
+
+# Trim procedure
+
+def run_trim(simulate, corner, target=TARGET_S):
+    """Measure, fit, choose and verify. Returns (name, value) pairs to print."""
+    codes = list(FIT_CODES)
+    if corner == SPAN_CORNER:
+        codes += [code for code in SPAN_CODES if code not in codes]
+
+    pool = ThreadPoolExecutor(max_workers=MAX_PARALLEL)
+    try:
+        pending = {code: pool.submit(measure, simulate, code) for code in codes}
+        peaking_us = {code: pending[code].result() for code in FIT_CODES}
+
+        a, b = fit([(code, peaking_us[code] * 1e-6) for code in FIT_CODES])
+        trim_code = choose_code(a, b, target)
+        if trim_code not in pending:
+            pending[trim_code] = pool.submit(measure, simulate, trim_code)
+
+        for code, future in pending.items():
+            peaking_us[code] = future.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    figures = [(f"code{code}_peaking_us", peaking_us[code]) for code in FIT_CODES]
+    if corner == SPAN_CORNER:
+        figures += [(f"code{code}_peaking_us", peaking_us[code]) for code in SPAN_CODES]
+        middle = peaking_us[16]
+        figures.append(("span_fast_pct", 100 * (peaking_us[31] / middle - 1)))
+        figures.append(("span_slow_pct", 100 * (peaking_us[0] / middle - 1)))
+    figures.append(("trim_code", trim_code))
+    figures.append(("peaking_us", peaking_us[trim_code]))
+    return figures
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.9g}"
+
+
+def main(simulate=None, environ=None):
+    environ = os.environ if environ is None else environ
+    try:
+        corner = environ.get("SIGNOFF_CORNER", "")
+        if not corner:
+            raise TrimError("SIGNOFF_CORNER is not set")
+        if simulate is None:
+            missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                       if not environ.get(key)]
+            if missing:
+                raise TrimError(f"{', '.join(missing)} not set")
+            simulate = ngspice_runner(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                                      environ["SIGNOFF_DIR"])
+        figures = run_trim(simulate, corner)
+    except (TrimError, ValueError, OSError) as error:
+        reason = " ".join(str(error).split())
+        print(f"cocshaper.trim: {reason}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

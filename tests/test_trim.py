@@ -1,0 +1,345 @@
+import shutil
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from cocshaper import trim
+from cocshaper.trim import TrimError, choose_code, fit, parse_figure
+
+CASES = Path(__file__).parent / "cases"
+US = 1e-6
+
+# Reference curve t = 0.2 us + 19.2 us/(8 + code). It crosses 1.00 us exactly
+# at code 16, and gives 1.4 us at code 8 and 0.8 us at code 24.
+A_REF = 0.2 * US
+B_REF = 19.2 * US
+
+
+def reference_us(code):
+    return (A_REF + B_REF / (8 + code)) / US
+
+
+def fake_simulator(curve_us, calls=None):
+    def simulate(code):
+        if calls is not None:
+            calls.append(code)
+        return f"No. of Data Rows : 2043\npeaking_us = {curve_us(code):.6e}\n"
+    return simulate
+
+
+def run_main(capsys, simulate, corner="tt"):
+    status = trim.main(simulate=simulate, environ={"SIGNOFF_CORNER": corner})
+    out, err = capsys.readouterr()
+    return status, out.splitlines(), err.splitlines()
+
+
+def figures(lines):
+    pairs = [line.split(" = ") for line in lines]
+    return {name: float(value) for name, value in pairs}
+
+
+# Fit
+
+def test_fit_recovers_reference_curve():
+    a, b = fit([(8, 1.4 * US), (24, 0.8 * US)])
+    assert a == pytest.approx(A_REF, rel=1e-12)
+    assert b == pytest.approx(B_REF, rel=1e-12)
+
+
+def test_fit_same_in_both_orders():
+    forward = fit([(8, 1.4 * US), (24, 0.8 * US)])
+    backward = fit([(24, 0.8 * US), (8, 1.4 * US)])
+    assert backward == pytest.approx(forward, rel=1e-12)
+    assert choose_code(*forward) == choose_code(*backward) == 16
+
+
+def test_fit_rejects_swapped_times():
+    # Peaking time rising with code means b < 0.
+    with pytest.raises(ValueError):
+        fit([(8, 0.8 * US), (24, 1.4 * US)])
+
+
+@pytest.mark.parametrize("points", [
+    [(8, 1.4 * US), (8, 0.8 * US)],
+    [(8, float("nan")), (24, 0.8 * US)],
+    [(8, 1.4 * US), (24, float("inf"))],
+    [(8, 0.0), (24, 0.8 * US)],
+    [(8, 1.4 * US), (24, -0.8 * US)],
+    [(8, 1.0 * US), (24, 1.0 * US)],
+    [(8, 1.4 * US)],
+])
+def test_fit_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        fit(points)
+
+
+# Code choice
+
+def test_choose_code_reference_curve():
+    assert choose_code(A_REF, B_REF) == 16
+
+
+def test_choose_code_between_codes():
+    # 19.2/(8 + code) = 0.75 at code 17.6. t(17) = 0.9682 us and
+    # t(18) = 0.9385 us, so code 18 is 0.0115 us off against 0.0182 us.
+    assert choose_code(A_REF, B_REF, target=0.95 * US) == 18
+
+
+def test_choose_code_catches_factor_of_two_in_b():
+    # 38.4/(8 + code) = 0.8 at code 40, past the top, and 9.6/(8 + code) = 0.8 at code 4.
+    assert choose_code(A_REF, 2 * B_REF) == 31
+    assert choose_code(A_REF, B_REF / 2) == 4
+
+
+def test_choose_code_clamps_low():
+    # Already 0.7 us at code 0, so every code is too fast.
+    assert choose_code(0.2 * US, 4.0 * US) == 0
+
+
+def test_choose_code_clamps_high():
+    # Still 1.74 us at code 31.
+    assert choose_code(0.2 * US, 60.0 * US) == 31
+
+
+def test_choose_code_tie_goes_to_lower_code():
+    # With a = 0 and b = 1104/47 us, t(15) = 48/47 us and t(16) = 46/47 us,
+    # both exactly 1/47 us away from 1.00 us.
+    b = 1104 / 47 * US
+    assert choose_code(0.0, b) == 15
+    assert choose_code(0.0, b, target=1.001 * US) == 15
+    assert choose_code(0.0, b, target=0.999 * US) == 16
+
+
+# Log parsing
+
+def test_parse_figure_reads_ngspice_log():
+    text = (CASES / "peaking_ok.log").read_text()
+    assert parse_figure(text, "peaking_us") == pytest.approx(1.002153)
+    assert parse_figure(text, "tpeak") == pytest.approx(1.002153e-6)
+
+
+@pytest.mark.parametrize("case", [
+    "peaking_nan.log", "peaking_garbled.log", "peaking_missing.log", "peaking_twice.log",
+])
+def test_parse_figure_rejects_bad_log(case):
+    with pytest.raises(ValueError):
+        parse_figure((CASES / case).read_text(), "peaking_us")
+
+
+@pytest.mark.parametrize("line", [
+    "peaking_us = ", "peaking_us = inf", "peaking_us = 1.0 at= 2e-06", "peaking_us == 1.0",
+])
+def test_parse_figure_rejects_bad_value(line):
+    with pytest.raises(ValueError):
+        parse_figure(line + "\n", "peaking_us")
+
+
+def test_parse_figure_ignores_longer_names():
+    text = "peaking_us_max = 3.0\npeaking_us = 1.5\n"
+    assert parse_figure(text, "peaking_us") == 1.5
+
+
+# Procedure with a fake simulator
+
+def test_procedure_at_tt(capsys):
+    calls = []
+    status, out, err = run_main(capsys, fake_simulator(reference_us, calls))
+
+    assert status == 0
+    assert err == []
+    names = [line.split(" = ")[0] for line in out]
+    assert names == [
+        "code8_peaking_us", "code24_peaking_us",
+        "code0_peaking_us", "code16_peaking_us", "code31_peaking_us",
+        "span_fast_pct", "span_slow_pct", "trim_code", "peaking_us",
+    ]
+    values = figures(out)
+    assert values["code8_peaking_us"] == pytest.approx(1.4)
+    assert values["code24_peaking_us"] == pytest.approx(0.8)
+    assert values["code0_peaking_us"] == pytest.approx(2.6)
+    assert values["code16_peaking_us"] == pytest.approx(1.0)
+    assert values["code31_peaking_us"] == pytest.approx(0.2 + 19.2 / 39)
+    # t31/t16 = 0.692308 and t0/t16 = 2.6
+    assert values["span_fast_pct"] == pytest.approx(-30.7692, abs=1e-3)
+    assert values["span_slow_pct"] == pytest.approx(160.0, abs=1e-3)
+    assert out[-2] == "trim_code = 16"
+    assert values["peaking_us"] == pytest.approx(1.0)
+
+    # Code 16 is both the span point and the chosen code, so it runs once.
+    assert sorted(calls) == [0, 8, 16, 24, 31]
+
+
+def test_procedure_at_other_corner_verifies_chosen_code(capsys):
+    # Slow corner curve 0.3 us + 19.2 us/(8 + code): 19.2/(8 + code) = 0.7
+    # at code 19.43, and t(19) = 1.0111 us beats t(20) = 0.9857 us.
+    def slow_us(code):
+        return 0.3 + 19.2 / (8 + code)
+
+    calls = []
+    status, out, err = run_main(capsys, fake_simulator(slow_us, calls), corner="ss_cold")
+
+    assert status == 0
+    assert err == []
+    assert [line.split(" = ")[0] for line in out] == [
+        "code8_peaking_us", "code24_peaking_us", "trim_code", "peaking_us",
+    ]
+    assert out[2] == "trim_code = 19"
+    assert figures(out)["peaking_us"] == pytest.approx(slow_us(19))
+    assert sorted(calls) == [8, 19, 24]
+
+
+def test_procedure_runs_at_most_four_at_once(capsys):
+    lock = threading.Lock()
+    running = []
+    peak = []
+
+    def simulate(code):
+        with lock:
+            running.append(code)
+            peak.append(len(running))
+        time.sleep(0.05)
+        with lock:
+            running.remove(code)
+        return f"peaking_us = {reference_us(code):.6e}\n"
+
+    status, _, _ = run_main(capsys, simulate)
+    assert status == 0
+    assert max(peak) == 4
+
+
+@pytest.mark.parametrize("case", [
+    "peaking_nan.log", "peaking_garbled.log", "peaking_missing.log", "peaking_twice.log",
+])
+@pytest.mark.parametrize("bad_code", [8, 24, 16, 31])
+def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
+    bad_text = (CASES / case).read_text()
+
+    def simulate(code):
+        if code == bad_code:
+            return bad_text
+        return f"peaking_us = {reference_us(code):.6e}\n"
+
+    status, out, err = run_main(capsys, simulate)
+    assert status == 1
+    assert out == []
+    assert len(err) == 1
+    assert f"code {bad_code}" in err[0]
+
+
+def test_procedure_fails_on_missing_measurement(capsys):
+    def simulate(code):
+        if code == 19:
+            raise TrimError("code 19: ngspice exited with 1")
+        return f"peaking_us = {0.3 + 19.2 / (8 + code):.6e}\n"
+
+    status, out, err = run_main(capsys, simulate, corner="ff_hot")
+    assert status == 1
+    assert out == []
+    assert len(err) == 1
+
+
+def test_procedure_fails_when_time_rises_with_code(capsys):
+    status, out, err = run_main(capsys, fake_simulator(lambda code: 0.5 + 0.05 * code))
+    assert status == 1
+    assert out == []
+    assert len(err) == 1
+
+
+def test_procedure_fails_on_non_positive_time(capsys):
+    status, out, err = run_main(capsys, fake_simulator(lambda code: 0.0 if code == 31 else 1.0))
+    assert status == 1
+    assert len(err) == 1
+
+
+def test_procedure_needs_corner(capsys):
+    status = trim.main(simulate=fake_simulator(reference_us), environ={})
+    assert status == 1
+    assert len(capsys.readouterr().err.splitlines()) == 1
+
+
+# ngspice runner, with a stand-in ngspice on PATH
+
+FAKE_NGSPICE = """\
+import sys, time
+deck = open(sys.argv[2]).read()
+code = int(deck.split(".param trimcode = ")[1].split()[0])
+if {fail}:
+    print("Error: no such vector")
+    sys.exit(1)
+time.sleep({delay})
+print("peaking_us = %.6e" % (0.2 + 19.2 / (8 + code)))
+"""
+
+
+def install_fake_ngspice(tmp_path, monkeypatch, fail=False, delay=0.0):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE.format(fail=fail, delay=delay))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{Path(shutil.which('sh')).parent}")
+
+
+def signoff_environ(tmp_path, corner="ss_cold"):
+    return {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path / "work"),
+        "SIGNOFF_CORNER": corner,
+    }
+
+
+def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
+    install_fake_ngspice(tmp_path, monkeypatch)
+    status = trim.main(environ=signoff_environ(tmp_path))
+    out, err = capsys.readouterr()
+
+    assert status == 0, err
+    assert out.splitlines()[-2:] == ["trim_code = 16", "peaking_us = 1"]
+
+    work = tmp_path / "work"
+    root = Path(trim.__file__).resolve().parents[2]
+    assert (work / "trim_code08.spice").read_text() == (
+        "* cocshaper trim point, code 8\n"
+        f".include {tmp_path}/header.spice\n"
+        f".include {tmp_path}/cells.spice\n"
+        f".include {root}/spice/cocshaper.spice\n"
+        ".param trimcode = 8\n"
+        f".include {root}/benches/include/pulse_tb.spice\n"
+        ".end\n"
+    )
+    assert sorted(path.name for path in work.iterdir()) == [
+        "trim_code08.log", "trim_code08.spice",
+        "trim_code16.log", "trim_code16.spice",
+        "trim_code24.log", "trim_code24.spice",
+    ]
+    assert "peaking_us = 1.400000e+00" in (work / "trim_code08.log").read_text()
+
+
+def test_runner_fails_on_ngspice_error(tmp_path, monkeypatch, capsys):
+    install_fake_ngspice(tmp_path, monkeypatch, fail=True)
+    status = trim.main(environ=signoff_environ(tmp_path))
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert out == ""
+    assert "exited with 1" in err
+    assert len(err.splitlines()) == 1
+
+
+def test_runner_fails_on_timeout(tmp_path, monkeypatch, capsys):
+    install_fake_ngspice(tmp_path, monkeypatch, delay=5.0)
+    monkeypatch.setattr(trim, "TIMEOUT_S", 0.5)
+    status = trim.main(environ=signoff_environ(tmp_path))
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert out == ""
+    assert "timed out" in err
+
+
+def test_runner_needs_environment(capsys):
+    status = trim.main(environ={"SIGNOFF_CORNER": "tt"})
+    assert status == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

@@ -27,6 +27,7 @@ let slope = deriv(v(out))
 meas tran troom when slope=0 fall=1 from=5.3u to=9u
 let peaking_room = (troom - 5.01u)*1e6
 
+let peaking_row = tran1.peaking_row
 let drift = (peaking_row/peaking_room - 1)*100
 echo "peaking_row_us = $&peaking_row"
 echo "peaking_27c_us = $&peaking_room"

@@ -51,18 +51,28 @@ echo "input_ugf_idle_mhz = $&fin_mhz"
 echo "input_pm_deg = $&pm_idle"
 
 * input loop with 20 uA through the cascode
+* with too little headroom the loop gain never reaches 0 dB, so the cascode no longer regulates
 alterparam drawn = 20u
 reset
 ac dec 50 10k 10g
 let tin = -v(in)/v(sense)
 let gain = db(tin)
 let phase = 180/pi*cph(tin)
-meas ac fin20 when gain=0 fall=1
-meas ac pin20 find phase at=fin20
-let pm_loaded = 180 + pin20
-let fin20_mhz = fin20/1e6
-echo "input_ugf_20ua_mhz = $&fin20_mhz"
-echo "input_pm_deg = $&pm_loaded"
+let gain_max = vecmax(gain)
+let regulates = 0
+if gain_max > 0
+  let regulates = 1
+end
+echo "input_gain_20ua_db = $&gain_max"
+echo "input_regulates_20ua = $&regulates"
+if gain_max > 0
+  meas ac fin20 when gain=0 fall=1
+  meas ac pin20 find phase at=fin20
+  let pm_loaded = 180 + pin20
+  let fin20_mhz = fin20/1e6
+  echo "input_ugf_20ua_mhz = $&fin20_mhz"
+  echo "input_pm_deg = $&pm_loaded"
+end
 
 * integrator loops, T = -i(fb)/i(inj), since fb sources current into z that falls as z rises, each in turn
 alterparam drawn = 0

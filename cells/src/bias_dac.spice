@@ -4,12 +4,12 @@
 * reference, 1 uA
 XMREF iref iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=7 ; seven units of 0.14 uA
 * trim units, I_trim = I_unit (8 + code)
-XMDF sumc iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=8 ; fixed eight units, w sets code 16 to 1.00 us
-XMD0 d0 iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=1 ; bit 0, 1 units
-XMD1 d1 iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=2 ; bit 1, 2 units
-XMD2 d2 iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=4 ; bit 2, 4 units
-XMD3 d3 iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=8 ; bit 3, 8 units
-XMD4 d4 iref vss vss sg13_lv_nmos w=1.72u l=8u ng=1 m=16 ; bit 4, 16 units
+XMDF sumc iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=8 ; fixed eight units, w sets code 16 to 1.00 us
+XMD0 d0 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=1 ; bit 0, 1 units
+XMD1 d1 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=2 ; bit 1, 2 units
+XMD2 d2 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=4 ; bit 2, 4 units
+XMD3 d3 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=8 ; bit 3, 8 units
+XMD4 d4 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=16 ; bit 4, 16 units
 * steering switches, the off side dumps to vdd
 XS0 sumc b0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; to the output
 XSN0 vdd bn0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; to the dump

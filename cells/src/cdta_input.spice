@@ -4,12 +4,12 @@
 * local bias from ib (0.65 uA)
 XMBC ib ib nb vss sg13_lv_nmos w=2u l=8u ng=1 m=10 ; stacked diode, ib sits at two Vgs for the bias cascode
 XMB nb nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=10 ; bias diode, long L for low DIBL
-XMCS in nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=11 ; cascode standing current, 11 units, Vds near the diode's
+XMCS in nbf vss vss sg13_lv_nmos w=2u l=8u ng=1 m=11 ; cascode standing current, 11 units, Vds near the diode's
 XMIO o nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=1 ; o node pull-down, sets where z settles
-XMBP pbc nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; 9 units for the z-side source
+XMBP pbc nbf vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; 9 units for the z-side source
 XMBPC pd ib pbc vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; cascode keeps Vds equal to the diode's at any supply
 XMPD pd pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; vdd-referenced reference for z and the pair
-XMP1 z pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; returns 9 of 10 cascode units, Vsd matched because z sits at pd
+XMP1 z pdf vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; returns 9 of 10 cascode units, Vsd matched because z sits at pd
 XMPA g pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=120 ; regulation amplifier load, about 3 uA
 * regulated cascode, Rin about 1.5 kOhm idle
 XMA g sense vss vss sg13_lv_nmos w=16u l=0.5u ng=1 m=1 ; wide so in stays low for the cascode's headroom at ss_cold
@@ -21,7 +21,7 @@ XMT1 s1 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail, L=8 keeps the ra
 XMT2 s2 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 * degenerated pair, three units
 XM1 n1 z s1 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; weak inversion, gm about 110 uS
-XM2 c2 pd s2 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; reference side drives the output node
+XM2 c2 pdf s2 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; reference side drives the output node
 XRS s1 s2 vss rppd w=1u l=33u b=0 m=1 ; 8.6 kOhm between sources, g Rs about 0.45
 XM2C o vcn c2 vss sg13_lv_nmos w=24u l=1u ng=1 m=1 ; cascode, the o node must see far less than gm of MO
 * mirror load
@@ -43,6 +43,12 @@ XC1 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF each, top plate on z
 XC2 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
 XC3 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
 XC4 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
+* reference filters, the bias chain's noise would otherwise enter as input noise
+XRF pd pdf vss rppd w=0.5u l=973u b=0 m=1 ; 500 kOhm, with XCF1 and XCF2 a 32 kHz corner
+XCF1 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+XCF2 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+XRN nb nbf vss rppd w=0.5u l=973u b=0 m=1 ; 500 kOhm for the cascode's standing current sources
+XCN1 nbf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
 * estimated wiring
 CW1 o vss capa value=10f m=1 ; o node, six drains and three gates
 CW2 n1 vss capa value=10f m=1 ; mirror gate line

@@ -17,7 +17,7 @@ XMT1 s1 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 XMT2 s2 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 * degenerated pair, one unit
 XM1 n1 z s1 vss sg13_lv_nmos w=14u l=2u ng=2 m=1 ; weak inversion, same density as the three-unit stages
-XM2 c2 pd s2 vss sg13_lv_nmos w=14u l=2u ng=2 m=1 ; reference side drives the output node
+XM2 c2 pdf s2 vss sg13_lv_nmos w=14u l=2u ng=2 m=1 ; reference side drives the output node
 XRS s1 s2 vss rppd w=0.5u l=49.5u b=0 m=1 ; 25.6 kOhm, three times the three-unit value
 XM2C o vcn c2 vss sg13_lv_nmos w=8u l=1u ng=1 m=1 ; output cascode
 * mirror load
@@ -37,6 +37,10 @@ XMFW out o vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 ; forward copy x4 ahead of th
 * integrator capacitor, 10 pF
 XC1 z vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF each
 XC2 z vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+* reference filters, the bias chain's noise would otherwise enter as input noise
+XRF pd pdf vss rppd w=0.5u l=973u b=0 m=1 ; 500 kOhm, with XCF1 and XCF2 a 32 kHz corner
+XCF1 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+XCF2 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
 * estimated wiring
 CW1 o vss capa value=10f m=1 ; o node
 CW2 n1 vss capa value=5f m=1 ; mirror gate line

@@ -17,7 +17,7 @@ XMT1 s1 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 XMT2 s2 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 * degenerated pair, three units
 XM1 n1 z s1 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; weak inversion
-XM2 c2 pd s2 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; reference side drives the output node
+XM2 c2 pdf s2 vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; reference side drives the output node
 XRS s1 s2 vss rppd w=1u l=33u b=0 m=1 ; 8.6 kOhm between sources
 XM2C o vcn c2 vss sg13_lv_nmos w=24u l=1u ng=1 m=1 ; output cascode
 * mirror load
@@ -39,6 +39,10 @@ XC1 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF each
 XC2 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
 XC3 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
 XC4 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
+* reference filters, the bias chain's noise would otherwise enter as input noise
+XRF pd pdf vss rppd w=0.5u l=973u b=0 m=1 ; 500 kOhm, with XCF1 and XCF2 a 32 kHz corner
+XCF1 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+XCF2 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
 * estimated wiring
 CW1 o vss capa value=10f m=1 ; o node
 CW2 n1 vss capa value=10f m=1 ; mirror gate line

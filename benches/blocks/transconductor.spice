@@ -46,25 +46,6 @@ set num_threads=1
 set wr_singlescale
 set numdgt=12
 
-* trim code at DC
-* op and dc take a PWL source at its t=0 value, which is code 0 here, so each
-* trim source is given its settled level as a DC value.
-let level = @vtrim0[pwl]
-let settled = level[3]
-alter vtrim0 dc = $&settled
-let level = @vtrim1[pwl]
-let settled = level[3]
-alter vtrim1 dc = $&settled
-let level = @vtrim2[pwl]
-let settled = level[3]
-alter vtrim2 dc = $&settled
-let level = @vtrim3[pwl]
-let settled = level[3]
-alter vtrim3 dc = $&settled
-let level = @vtrim4[pwl]
-let settled = level[3]
-alter vtrim4 dc = $&settled
-
 * idle z of each stage
 op
 let idle1 = v(xdut.z1)

@@ -9,7 +9,7 @@ XMIO o nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=1 ; o node pull-down, sets where
 XMBP pbc nbf vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; 9 units for the z-side source
 XMBPC pd ib pbc vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; cascode keeps Vds equal to the diode's at any supply
 XMPD pd pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; vdd-referenced reference for z and the pair
-XMP1 z pdf vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; returns 9 of 10 cascode units, Vsd matched because z sits at pd
+XMP1 z pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; returns 9 of 10 cascode units, Vsd matched because z sits at pd
 XMPA g pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=120 ; regulation amplifier load, about 3 uA
 * regulated cascode, Rin about 1.5 kOhm idle
 XMA g sense vss vss sg13_lv_nmos w=16u l=0.5u ng=1 m=1 ; wide so in stays low for the cascode's headroom at ss_cold

@@ -17,7 +17,7 @@ XMPK k p vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6 ; gain 3
 XMPKC out vcp k vdd sg13_lv_pmos w=20u l=1u ng=1 m=1 ; cascode, out swings 0.15 to 0.55 V, keeps the gain flat
 * load
 XRL out vss vss rppd w=1u l=103u b=0 m=1 ; 27 kOhm
-XCL out vss cap_cmim w=23u l=23u m=1 ; 0.8 pF, with the ADC's 1 pF the output pole is 49 ns and trims the third stage's wideband noise
+XCL out vss cap_cmim w=24u l=24u m=1 ; 0.87 pF, with the ADC's 1 pF the output pole is 51 ns and trims the third stage's wideband noise
 * estimated wiring
 CW1 p vss capa value=10f m=1 ; PMOS mirror gate line
 CW2 out vss capa value=20f m=1 ; output to the pad side of the ADC

@@ -37,6 +37,12 @@ linear-range: $(CELL_NETLISTS)
 	grep '_idle_v = ' build/linear_range/run.log
 	PYTHONPATH=python $(PYTHON) -m cocshaper.linear_range build/linear_range
 
+# idle supply current of each block at tt
+.PHONY: supply-split
+supply-split: $(CELL_NETLISTS)
+	benches/run_tt.sh benches/blocks/supply_split.spice build/supply_split
+	grep '_ua = ' build/supply_split/run.log
+
 # main job: 100 fC and 500 fC at tt, with a plot of the pulse
 pulse: $(CELL_NETLISTS)
 	benches/run_tt.sh benches/plot/pulse_wave.spice build/pulse
@@ -50,3 +56,8 @@ signoff: $(CELL_NETLISTS)
 check: netlists
 	signoff run signoff/cocshaper.toml
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# baseline offset from threshold mismatch, device by device, at tt
+.PHONY: offset-sensitivity
+offset-sensitivity: $(CELL_NETLISTS)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.offset_sensitivity

@@ -5,8 +5,8 @@ The plan of the channel was reviewed twice before and during the first cut, by r
 requirements and the plan and working concrete cases through them by hand. The table keeps
 each finding that held, what was done about it, and the bench, row or test that covers it.
 Findings R1 to R10 come from the first review, S1 to S4 from the second. The status column
-gives the state after the first whole run on transistors (``signoff run`` on the schematic
-netlists at tt, ss_cold and ff_hot).
+gives the state after the last whole run recorded in the README (``make check`` on the
+schematic netlists at tt, ss_cold and ff_hot).
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
        parasitic delay than the plan assumed (the copy-mirror poles add about 0.2 us), so tau
        is near 0.40 us at code 16.
      - ``pulse``, rows shape_peaking_tt and shape_peaking
-     - met at tt
+     - met at every corner
    * - R2
      - With g Rs = 1 and N0 = 0 the trim cannot reach -25 % of tau, and code 0 stops every gm.
      - serious
@@ -42,7 +42,7 @@ First review
      - serious
      - The trim procedure fits t = a + b/(8 + code) and verifies the chosen code.
      - ``tests/test_trim.py``, row trim_peaking
-     - met at tt
+     - met at every corner
    * - R4
      - The third stage's noise reaches ``out`` through the output pole alone, so the dynamic
        range falls to about 45 dB.
@@ -50,7 +50,7 @@ First review
      - Forward copy x4 ahead of the third stage (``cdta_second`` XMFW has m=4), three units
        and 30 pF in the third stage.
      - ``noise``, row dynamic_range
-     - open, 44.1 dB
+     - met, 46.1 dB
    * - R5
      - ``pulse`` printed peak_mv for both charges, so the 400 mV peak would be judged by the
        100 fC rows.
@@ -65,8 +65,8 @@ First review
      - moderate
      - ``loop`` prints input_pm_deg idle and with 20 uA. The cascode source is degenerated
        with 15.6 kOhm of rppd, which holds its gm near 1/R at high current.
-     - ``loop``, row input_loop_margin
-     - open at ss_cold
+     - ``loop``, rows input_loop_margin and input_regulation
+     - met at tt and ff_hot, open at ss_cold
    * - R7
      - 10 MOhm across the reference moves every bias by 2.5 to 11 %.
      - moderate
@@ -79,14 +79,14 @@ First review
      - Linear split kept as the target. The first cut compresses in the copy mirrors, see
        the design notes.
      - ``linearity``, row inl
-     - open, 2 to 3 %
+     - open, 1.4 to 2.1 %
    * - R9
      - A 30-sample sigma is itself uncertain by about 13 %, so a 2.5 % target fails the
        3.333 % row often.
      - moderate
      - Target sigma 2.2 %.
      - ``pulse``, row baseline_offset
-     - open, 8.2 %
+     - open, 7.8 %
    * - R10
      - A 2.3 uA weak-inversion unit is 2 % low at 0.7 uA, under the first stage's 1 uA peak.
      - serious

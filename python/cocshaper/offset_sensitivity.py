@@ -4,13 +4,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from cocshaper.ngspice import RunError, run_batch
 
 CELLS = ("bias_dac", "cdta_input", "cdta_second", "cdta_third", "output_stage")
 MISMATCH_PARAMETERS = {
@@ -179,13 +180,16 @@ def format_report(baseline_v, entries, listed=LISTED):
 # Series source on a gate
 
 def insert_series_source(text, name, step="1m"):
-    """Move the gate of device name onto a new net, 1 mV above the old one."""
+    """Put the gate of device name on a new net that sits step above its old net.
+
+    For an nmos this is a threshold step down, for a pmos a step up in |Vt|.
+    """
     physical = text.splitlines()
     found = [(index, line) for index, line in logical_lines(text)
              if line.split() and line.split()[0].upper() == name.upper()]
     if len(found) != 1:
         raise OffsetError(f"{name} is defined {len(found)} times")
-    index, statement = found[0]
+    index = found[0][0]
 
     match = re.match(r"(\s*\S+\s+\S+\s+)(\S+)(.*)", physical[index])
     if not match:
@@ -268,18 +272,10 @@ def run_point(folder, deck, spiceinit):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
     log = folder / "run.log"
-    with open(log, "w") as log_file:
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", "run.spice"], cwd=folder, env=environment,
-                stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT,
-                timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise OffsetError(f"timed out after {TIMEOUT_S} s, see {log}") from None
-        except OSError as error:
-            raise OffsetError(f"cannot start ngspice ({error})") from None
-    if result.returncode != 0:
-        raise OffsetError(f"ngspice exited with {result.returncode}, see {log}")
+    try:
+        run_batch("run.spice", folder, log, TIMEOUT_S, environment)
+    except RunError as error:
+        raise OffsetError(str(error)) from None
     try:
         return read_baseline(log.read_text(errors="replace"))
     except OffsetError as error:

@@ -3,10 +3,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from cocshaper.ngspice import RunError, run_batch
 
 N0 = 8
 CODE_MIN = 0
@@ -129,18 +130,10 @@ def ngspice_runner(header, netlist, workdir):
         log = workdir / f"trim_code{code:02d}.log"
         deck.write_text(deck_text(code, header, netlist))
 
-        with open(log, "w") as log_file:
-            try:
-                result = subprocess.run(
-                    ["ngspice", "-b", str(deck)], cwd=workdir,
-                    stdin=subprocess.DEVNULL, stdout=log_file,
-                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-            except subprocess.TimeoutExpired:
-                raise TrimError(f"code {code}: ngspice timed out after {TIMEOUT_S} s, see {log}") from None
-            except OSError as error:
-                raise TrimError(f"code {code}: cannot start ngspice ({error})") from None
-        if result.returncode != 0:
-            raise TrimError(f"code {code}: ngspice exited with {result.returncode}, see {log}")
+        try:
+            run_batch(deck, workdir, log, TIMEOUT_S)
+        except RunError as error:
+            raise TrimError(f"code {code}: {error}") from None
         return log.read_text(errors="replace")
 
     return simulate

@@ -2,7 +2,7 @@
 .subckt cdta_second inp z fb out it ib vdd vss
 *.pininfo inp:I z:B fb:B out:O it:I ib:I vdd:B vss:B
 * differencer input, p side
-XMDI inp inp vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1 ; low-impedance input for the first stage's copy
+XMDI inp inp vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1 ; low-impedance input for the first stage's copy, 8 um2 for matching
 XMDC z inp vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1 ; draws p out of z, the feedback copy returns n
 * local bias from ib (0.65 uA)
 XMBC ib ib nb vss sg13_lv_nmos w=2u l=8u ng=1 m=10 ; stacked diode for the bias cascode
@@ -27,7 +27,7 @@ XM3C n1 vcp p3 vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1 ; equal Vsd for M3 and M4
 XM4C o vcp p4 vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1 ; output cascode
 * cascode gate bias
 XMCN vcn nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=2 ; 0.13 uA
-XMPC vcn vcn vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 m=1 ; wider than stage one, this pair sits lower in its window
+XMPC vcn vcn vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 m=1 ; wider than stage one's, because this stage's M2 sits lower in its window
 XMCP vcp nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 ; 0.26 uA
 XMPP vcp vcp vdd vdd sg13_lv_pmos w=0.65u l=8u ng=1 m=1 ; PMOS cascode bias
 * output copies on the subtracted current

@@ -31,7 +31,7 @@ XMPC vcn vcn vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1 m=1 ; NMOS cascode bias
 XMCP vcp nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 ; 0.26 uA
 XMPP vcp vcp vdd vdd sg13_lv_pmos w=0.65u l=8u ng=1 m=1 ; PMOS cascode bias
 * output copies on the subtracted current
-XMO o o vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; 0.6 uA standing, wide so o stays high enough for M2C
+XMO o o vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; about 1 uA standing, four times stage one's width at the same density
 XMFB fb o vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; feedback copy to z
 XMFW out o vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; forward copy to the output stage
 * integrator capacitor, 30 pF

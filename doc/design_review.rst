@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the channel was reviewed twice before and during the first cut, by reading the
-requirements and the plan and working concrete cases through them by hand. The table keeps
+The plan of the channel was checked twice, by working concrete cases through the
+requirements and the plan without simulation. The table keeps
 each finding that held, what was done about it, and the bench, row or test that covers it.
 Findings R1 to R10 come from the first review, S1 to S4 from the second. The status column
 gives the state after the last whole run recorded in the README (``make check`` on the

@@ -22,7 +22,7 @@ Ports
 =========  ==========  ================================================================
 Port       Direction   Function
 =========  ==========  ================================================================
-in         analog in   detector current, drawn out of the node, held near 0.2 V
+in         analog in   detector current, drawn out of the node, held near 0.23 V
 out        analog out  shaped voltage on a baseline of about 145 mV, into 1 pF
 iref       analog in   1 uA reference, sourced into an NMOS diode
 trim4..0   digital in  trim code, CMOS levels, static during a pulse, 16 is nominal

@@ -18,8 +18,8 @@ current twice: XMFB returns it into z (the n input), which closes the lossy inte
 tau = C/G, and XMFW sends it to the next stage. The second and third stages take their input
 through an NMOS mirror (XMDI, XMDC), which turns the previous stage's sourced current into a
 current drawn from z. The first stage takes the detector current straight out of z through the
-regulated cascode XMC, whose 0.7 uA standing current is returned to z by the matched PMOS
-source XMP1 less the chain's standing current.
+regulated cascode XMC, whose 0.86 uA standing current (11 bias units) is returned to z by the
+matched PMOS source XMP1 (9 units), and the rest is the chain's standing current.
 
 The output stage mirrors the third stage's copy by 3 (NMOS) and 3 (PMOS, cascoded) into
 27 kOhm of rppd, with 0.87 pF on chip beside the ADC's 1 pF.
@@ -54,7 +54,7 @@ Output gain set by the output voltage
 Input loop at 18 deg with 20 uA
    At the 500 fC peak the input cascode carries about 20 uA, its gm rises tenfold and the
    two poles of the loop meet. Degenerating the cascode's source with 15.6 kOhm (XRC) holds
-   its transconductance near 1/R. The margin is now 49 deg at tt. At ss_cold and 1.08 V the
+   its transconductance near 1/R. The margin is now 48 deg at tt. At ss_cold and 1.08 V the
    drop on XRC at 20 uA leaves the loop with no gain, which the row input_regulation reports.
 
 Dynamic range at 38 dB
@@ -64,6 +64,14 @@ Dynamic range at 38 dB
    mirror loads XM3 and XM4 are then the largest sources. The output pole was lengthened
    from 28 ns to 51 ns (XCL) to trim the third stage's wideband noise, which gives 46.1 dB.
    The plan budgeted 40 ns for that pole, so the added delay is part of the code-16 setting.
+
+Trim code read as 0 in DC analyses
+   The trim sources first rose from 0 V with 1 ns edges at the start of the transient. ngspice
+   takes a PWL source at its t=0 value for op, ac and noise, so those analyses ran at code 0
+   and the noise bench read 44 dB for the wrong code (38 dB once the code was right, before
+   the filters below). The trim levels are now static and follow vdd
+   (``benches/include/sources.spice``), which also keeps the code through a supply ramp. No
+   bench changes the code during a run, so the driver's edge rate is not exercised.
 
 Start-up stalled after a supply ramp
    With XMP1's gate on the filtered reference, the ramp left XMP1 ahead of the cascode's
@@ -85,7 +93,7 @@ Untrimmed baseline offset
    ============  =======================================================  ==========
    1             cascode standing 1.28 uA, chain standing 0.16 uA         11.5 %
    2             all fixed biases halved, differencer mirrors 4x area     6.95 %
-   3             cascode standing 0.72 uA (11:9), chain standing 0.16 uA  8.17 %
+   3             cascode standing 11 units, return 9, chain about 0.16 uA  8.17 %
    ============  =======================================================  ==========
 
    Attempt 2 missed the peaking rows (1.24 us) because the o-node poles slow down at

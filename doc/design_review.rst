@@ -130,7 +130,7 @@ Second review
        breaks the offset budget.
      - serious
      - No fold. The detector current leaves the integrator node z1 through the regulated
-       cascode directly, and the cascode's 0.7 uA standing current is returned by a matched
+       cascode directly, and the cascode's 0.86 uA standing current is returned by a matched
        PMOS source on z1.
      - ``pulse`` and ``loop`` at ss_cold
      - fixed, headroom still tight

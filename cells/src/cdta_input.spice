@@ -10,7 +10,7 @@ XMBP pbc nbf vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; 9 units for the z-side so
 XMBPC pd ib pbc vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; cascode keeps Vds equal to the diode's at any supply
 XMPD pd pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; vdd-referenced reference for z and the pair
 XMP1 z pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=9 ; returns 9 of the 11 units, the rest is the chain's standing current, Vsd matched because z sits at pd
-XMPA g pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=120 ; regulation amplifier load, about 7.8 uA, keeps the pole at g above the loop's crossing
+XMPA g pd vdd vdd sg13_lv_pmos w=0.25u l=8u ng=1 m=120 ; regulation amplifier load, about 9 uA, keeps the pole at g above the loop's crossing
 * regulated cascode, input pole about 24 ns idle
 XMA g sense vss vss sg13_lv_nmos w=16u l=0.5u ng=1 m=1 ; wide so in stays low for the cascode's headroom at ss_cold
 XMC z g cs vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1 ; input cascode, carries 20 uA at the 500 fC peak

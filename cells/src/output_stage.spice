@@ -6,7 +6,7 @@ XMBC ibo ibo nb vss sg13_lv_nmos w=2u l=8u ng=1 m=1 ; stacked diode, ibo is the 
 XMB nb nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=1 ; bias diode
 XMCP vcp nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=2 ; PMOS cascode bias current
 XMPP vcp vcp vdd vdd sg13_lv_pmos w=0.65u l=8u ng=1 m=1 ; PMOS cascode gate
-XMSUB in nb vss vss sg13_lv_nmos w=1.3u l=8u ng=1 m=1 ; baseline trim, takes about 0.3 uA of the standing current
+XMSUB in nb vss vss sg13_lv_nmos w=1.3u l=8u ng=1 m=1 ; baseline trim, takes about 0.5 uA of the standing current
 * NMOS mirror, x3
 XMI in in vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1 ; input diode
 XMN n in vss vss sg13_lv_nmos w=2u l=4u ng=1 m=3 ; gain 3

@@ -69,7 +69,7 @@ Trim code read as 0 in DC analyses
    The trim sources first rose from 0 V with 1 ns edges at the start of the transient. ngspice
    takes a PWL source at its t=0 value for op, ac and noise, so those analyses ran at code 0
    and the noise bench read 44 dB for the wrong code (38 dB once the code was right, before
-   the filters below). The trim levels are now static and follow vdd
+   the filters above). The trim levels are now static and follow vdd
    (``benches/include/sources.spice``), which also keeps the code through a supply ramp. No
    bench changes the code during a run, so the driver's edge rate is not exercised.
 

@@ -57,6 +57,12 @@ check: netlists
 	signoff run signoff/cocshaper.toml
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# the kit's LU.b and wide-metal spacing rules, measured on each drawn block
+LAYOUTS ?= $(wildcard build/layout/*.gds)
+.PHONY: rules
+rules:
+	PYTHONPATH=python $(PYTHON) -m cocshaper.ihp_rules $(or $(LAYOUTS),build/layout/none.gds)
+
 # baseline offset from threshold mismatch, device by device, at tt
 .PHONY: offset-sensitivity
 offset-sensitivity: $(CELL_NETLISTS)

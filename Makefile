@@ -57,6 +57,12 @@ check: netlists
 	signoff run signoff/cocshaper.toml
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
+# shortest bench of each block at the range crossings, outside CI
+CROSSING_BENCHES ?= loop pulse
+.PHONY: crossings
+crossings: $(CELL_NETLISTS)
+	benches/crossings/run.sh $(CROSSING_BENCHES)
+
 # the kit's LU.b and wide-metal spacing rules, measured on each drawn block
 LAYOUTS ?= $(wildcard build/layout/*.gds)
 .PHONY: rules

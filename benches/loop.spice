@@ -21,6 +21,10 @@ Vinj sense in DC 0 AC 1
 Idrawn in 0 {drawn}
 Ireturn vdd z1 {drawn}
 
+* detector charge for the input time constant, 5 ns edges and 10 ns flat top as in the pulse bench
+.param charge = 0
+Icharge in 0 PWL(0 0 2u 0 2.005u {charge/15n} 2.015u {charge/15n} 2.02u 0)
+
 * integrator loops: each feedback copy reaches z through 1 GH for DC and is grounded for AC through 1 F
 Vfb1 fb1 fb1x 0
 Lfb1 fb1x z1 1G
@@ -74,9 +78,49 @@ if gain_max > 0
   echo "input_pm_deg = $&pm_loaded"
 end
 
-* integrator loops, T = -i(fb)/i(inj), since fb sources current into z that falls as z rises, each in turn
+* input time constant: the charge's mean time on the detector capacitance,
+* from the area of the dip on in, idle (5 fC) and at the 500 fC peak.
+* The integrator loops are closed for it, since the 1 F grounds stall the
+* transient's first step.
 alterparam drawn = 0
+alterparam charge = 5f
 reset
+alter lfb1 = 1n
+alter cfb1 = 1f
+alter lfb2 = 1n
+alter cfb2 = 1f
+alter lfb3 = 1n
+alter cfb3 = 1f
+tran 0.5n 2.6u 0 0.5n
+meas tran rest5 avg v(in) from=1.5u to=2u
+let dip5 = rest5 - v(in)
+meas tran area5 integ dip5 from=2u to=2.6u
+let tau5 = area5*10p/5f*1e9
+echo "input_tau_ns = $&tau5"
+alterparam charge = 500f
+reset
+alter lfb1 = 1n
+alter cfb1 = 1f
+alter lfb2 = 1n
+alter cfb2 = 1f
+alter lfb3 = 1n
+alter cfb3 = 1f
+tran 0.5n 2.6u 0 0.5n
+meas tran rest500 avg v(in) from=1.5u to=2u
+let dip500 = rest500 - v(in)
+meas tran area500 integ dip500 from=2u to=2.6u
+let tau500 = area500*10p/500f*1e9
+echo "input_tau_ns = $&tau500"
+
+* integrator loops, T = -i(fb)/i(inj), since fb sources current into z that falls as z rises, each in turn
+alterparam charge = 0
+reset
+alter lfb1 = 1G
+alter cfb1 = 1
+alter lfb2 = 1G
+alter cfb2 = 1
+alter lfb3 = 1G
+alter cfb3 = 1
 alter Vinj ac = 0
 alter Iinj1 ac = 1
 ac dec 50 1k 1g

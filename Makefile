@@ -7,6 +7,10 @@ NETLIST_DIR := build/netlist
 SCHEMATICS := $(wildcard cells/*.sch)
 SOURCES := $(wildcard cells/src/*.spice)
 
+# drawn by hand in xschem; the generator must not overwrite them
+DRAWN := cdta_second cdta_third
+GENERATED_SOURCES := $(filter-out $(DRAWN:%=cells/src/%.spice),$(SOURCES))
+
 .PHONY: netlists schematics test clean
 .DELETE_ON_ERROR:
 
@@ -19,7 +23,7 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/src/%.spice cells/netlist.sh
 	cells/netlist.sh -o $(NETLIST_DIR) $<
 
 schematics:
-	$(PYTHON) cells/gen_schematics.py $(SOURCES)
+	$(PYTHON) cells/gen_schematics.py $(GENERATED_SOURCES)
 
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
@@ -36,6 +40,17 @@ linear-range: $(CELL_NETLISTS)
 	benches/run_tt.sh benches/blocks/transconductor.spice build/linear_range
 	grep '_idle_v = ' build/linear_range/run.log
 	PYTHONPATH=python $(PYTHON) -m cocshaper.linear_range build/linear_range
+
+# each stage's gain compression at its 500 fC peak, at the three corners
+COMPRESSION_CORNERS := tt ss_cold ff_hot
+
+.PHONY: compression
+compression: $(CELL_NETLISTS)
+	@for corner in $(COMPRESSION_CORNERS); do \
+	    benches/run_corner.sh benches/blocks/compression.spice build/compression/$$corner $$corner || exit 1; \
+	    echo "== $$corner"; \
+	    grep '^compression_' build/compression/$$corner/run.log; \
+	done
 
 # idle supply current of each block at tt
 .PHONY: supply-split

@@ -4,6 +4,7 @@
 
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/include/sources.spice
+.include $ROOT/spice/cocshaper.spice
 
 * the channel with every loop broken for AC and closed for DC
 Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
@@ -11,6 +12,7 @@ X1 in sense z1 fb1 i1 it1 ib1 vdd 0 cdta_input
 X2 i1 z2 fb2 i2 it2 ib2 vdd 0 cdta_second
 X3 i2 z3 fb3 i3 it3 ib3 vdd 0 cdta_third
 Xout i3 out ibo vdd 0 output_stage
+Xinterim iref i1 i3 vdd 0 interim_standing
 Cdet in 0 10p
 Cadc out 0 1p
 

@@ -12,14 +12,16 @@ from cocshaper.trim import TrimError, choose_code, fit, parse_figure
 CASES = Path(__file__).parent / "cases"
 US = 1e-6
 
-# Reference curve t = 0.2 us + 19.2 us/(8 + code). It crosses 1.00 us exactly
-# at code 16, and gives 1.4 us at code 8 and 0.8 us at code 24.
+# Reference curve t = 0.2 us + 16 us/(4 + code). It crosses 1.00 us exactly
+# at code 16, and gives 1.5333 us at code 8 and 0.7714 us at code 24.
 A_REF = 0.2 * US
-B_REF = 19.2 * US
+B_REF = 16.0 * US
+T8 = (0.2 + 16 / 12) * US
+T24 = (0.2 + 16 / 28) * US
 
 
 def reference_us(code):
-    return (A_REF + B_REF / (8 + code)) / US
+    return (A_REF + B_REF / (4 + code)) / US
 
 
 def fake_simulator(curve_us, calls=None):
@@ -44,14 +46,14 @@ def figures(lines):
 # Fit
 
 def test_fit_recovers_reference_curve():
-    a, b = fit([(8, 1.4 * US), (24, 0.8 * US)])
+    a, b = fit([(8, T8), (24, T24)])
     assert a == pytest.approx(A_REF, rel=1e-12)
     assert b == pytest.approx(B_REF, rel=1e-12)
 
 
 def test_fit_same_in_both_orders():
-    forward = fit([(8, 1.4 * US), (24, 0.8 * US)])
-    backward = fit([(24, 0.8 * US), (8, 1.4 * US)])
+    forward = fit([(8, T8), (24, T24)])
+    backward = fit([(24, T24), (8, T8)])
     assert backward == pytest.approx(forward, rel=1e-12)
     assert choose_code(*forward) == choose_code(*backward) == 16
 
@@ -83,31 +85,31 @@ def test_choose_code_reference_curve():
 
 
 def test_choose_code_between_codes():
-    # 19.2/(8 + code) = 0.75 at code 17.6. t(17) = 0.9682 us and
-    # t(18) = 0.9385 us, so code 18 is 0.0115 us off against 0.0182 us.
-    assert choose_code(A_REF, B_REF, target=0.95 * US) == 18
+    # 16/(4 + code) = 0.75 at code 17.33. t(17) = 0.9619 us and
+    # t(18) = 0.9273 us, so code 17 is 0.0119 us off against 0.0227 us.
+    assert choose_code(A_REF, B_REF, target=0.95 * US) == 17
 
 
 def test_choose_code_catches_factor_of_two_in_b():
-    # 38.4/(8 + code) = 0.8 at code 40, past the top, and 9.6/(8 + code) = 0.8 at code 4.
+    # 32/(4 + code) = 0.8 at code 36, past the top, and 8/(4 + code) = 0.8 at code 6.
     assert choose_code(A_REF, 2 * B_REF) == 31
-    assert choose_code(A_REF, B_REF / 2) == 4
+    assert choose_code(A_REF, B_REF / 2) == 6
 
 
 def test_choose_code_clamps_low():
     # Already 0.7 us at code 0, so every code is too fast.
-    assert choose_code(0.2 * US, 4.0 * US) == 0
+    assert choose_code(0.2 * US, 2.0 * US) == 0
 
 
 def test_choose_code_clamps_high():
-    # Still 1.74 us at code 31.
+    # Still 1.91 us at code 31.
     assert choose_code(0.2 * US, 60.0 * US) == 31
 
 
 def test_choose_code_tie_goes_to_lower_code():
-    # With a = 0 and b = 1104/47 us, t(15) = 48/47 us and t(16) = 46/47 us,
-    # both exactly 1/47 us away from 1.00 us.
-    b = 1104 / 47 * US
+    # With a = 0 and b = 760/39 us, t(15) = 40/39 us and t(16) = 38/39 us,
+    # both exactly 1/39 us away from 1.00 us.
+    b = 760 / 39 * US
     assert choose_code(0.0, b) == 15
     assert choose_code(0.0, b, target=1.001 * US) == 15
     assert choose_code(0.0, b, target=0.999 * US) == 16
@@ -157,14 +159,14 @@ def test_procedure_at_tt(capsys):
         "span_fast_pct", "span_slow_pct", "trim_code", "peaking_us",
     ]
     values = figures(out)
-    assert values["code8_peaking_us"] == pytest.approx(1.4)
-    assert values["code24_peaking_us"] == pytest.approx(0.8)
-    assert values["code0_peaking_us"] == pytest.approx(2.6)
+    assert values["code8_peaking_us"] == pytest.approx(T8 / US)
+    assert values["code24_peaking_us"] == pytest.approx(T24 / US)
+    assert values["code0_peaking_us"] == pytest.approx(4.2)
     assert values["code16_peaking_us"] == pytest.approx(1.0)
-    assert values["code31_peaking_us"] == pytest.approx(0.2 + 19.2 / 39)
-    # t31/t16 = 0.692308 and t0/t16 = 2.6
-    assert values["span_fast_pct"] == pytest.approx(-30.7692, abs=1e-3)
-    assert values["span_slow_pct"] == pytest.approx(160.0, abs=1e-3)
+    assert values["code31_peaking_us"] == pytest.approx(0.2 + 16 / 35)
+    # t31/t16 = 0.657143 and t0/t16 = 4.2
+    assert values["span_fast_pct"] == pytest.approx(-34.2857, abs=1e-3)
+    assert values["span_slow_pct"] == pytest.approx(320.0, abs=1e-3)
     assert out[-2] == "trim_code = 16"
     assert values["peaking_us"] == pytest.approx(1.0)
 
@@ -173,10 +175,10 @@ def test_procedure_at_tt(capsys):
 
 
 def test_procedure_at_other_corner_verifies_chosen_code(capsys):
-    # Slow corner curve 0.3 us + 19.2 us/(8 + code): 19.2/(8 + code) = 0.7
-    # at code 19.43, and t(19) = 1.0111 us beats t(20) = 0.9857 us.
+    # Slow corner curve 0.3 us + 16 us/(4 + code): 16/(4 + code) = 0.7
+    # at code 18.86, and t(19) = 0.9957 us beats t(18) = 1.0273 us.
     def slow_us(code):
-        return 0.3 + 19.2 / (8 + code)
+        return 0.3 + 16 / (4 + code)
 
     calls = []
     status, out, err = run_main(capsys, fake_simulator(slow_us, calls), corner="ss_cold")
@@ -233,7 +235,7 @@ def test_procedure_fails_on_missing_measurement(capsys):
     def simulate(code):
         if code == 19:
             raise TrimError("code 19: ngspice exited with 1")
-        return f"peaking_us = {0.3 + 19.2 / (8 + code):.6e}\n"
+        return f"peaking_us = {0.3 + 16 / (4 + code):.6e}\n"
 
     status, out, err = run_main(capsys, simulate, corner="ff_hot")
     assert status == 1
@@ -270,7 +272,7 @@ if {fail}:
     print("Error: no such vector")
     sys.exit(1)
 time.sleep({delay})
-print("peaking_us = %.6e" % (0.2 + 19.2 / (8 + code)))
+print("peaking_us = %.6e" % (0.2 + 16 / (4 + code)))
 """
 
 
@@ -316,7 +318,7 @@ def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
         "trim_code16.log", "trim_code16.spice",
         "trim_code24.log", "trim_code24.spice",
     ]
-    assert "peaking_us = 1.400000e+00" in (work / "trim_code08.log").read_text()
+    assert "peaking_us = 1.533333e+00" in (work / "trim_code08.log").read_text()
 
 
 def test_runner_fails_on_ngspice_error(tmp_path, monkeypatch, capsys):

@@ -3,13 +3,20 @@
 *.pininfo iref:I trim4:I trim3:I trim2:I trim1:I trim0:I it1:O it2:O it3:O ib1:O ib2:O ib3:O ibo:O vdd:B vss:B
 * reference, 1 uA
 XMREF iref iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=7 ; seven units of 0.14 uA
-* trim units, I_trim = I_unit (8 + code)
-XMDF sumc iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=8 ; fixed eight units, w sets code 16 to 1.00 us
-XMD0 d0 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=1 ; bit 0, 1 units
-XMD1 d1 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=2 ; bit 1, 2 units
-XMD2 d2 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=4 ; bit 2, 4 units
-XMD3 d3 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=8 ; bit 3, 8 units
-XMD4 d4 iref vss vss sg13_lv_nmos w=1.78u l=8u ng=1 m=16 ; bit 4, 16 units
+* trim units, I_trim = I_unit (4 + code)
+XMDF uf iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=4 ; fixed four units, w sets code 16 to 1.00 us
+XMD0 u0 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=1 ; bit 0, 1 units
+XMD1 u1 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=2 ; bit 1, 2 units
+XMD2 u2 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=4 ; bit 2, 4 units
+XMD3 u3 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=8 ; bit 3, 8 units
+XMD4 u4 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=16 ; bit 4, 16 units
+* unit cascodes, each carries its own bit's current, so every unit sees the same Vds at any code
+XMDFC sumc vcas uf vss sg13_lv_nmos w=2u l=1u ng=1 m=4 ; fixed units
+XMD0C d0 vcas u0 vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; bit 0
+XMD1C d1 vcas u1 vss sg13_lv_nmos w=2u l=1u ng=1 m=2 ; bit 1
+XMD2C d2 vcas u2 vss sg13_lv_nmos w=2u l=1u ng=1 m=4 ; bit 2
+XMD3C d3 vcas u3 vss sg13_lv_nmos w=2u l=1u ng=1 m=8 ; bit 3
+XMD4C d4 vcas u4 vss sg13_lv_nmos w=2u l=1u ng=1 m=16 ; bit 4
 * steering switches, the off side dumps to vdd
 XS0 sumc b0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; to the output
 XSN0 vdd bn0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; to the dump
@@ -43,7 +50,7 @@ XIN4 bn4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; input inverter
 XBP4 b4 bn4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; true phase
 XBN4 b4 bn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; true phase
 * summing cascode and output mirror
-XMSC sum vcas sumc vss sg13_lv_nmos w=4u l=1u ng=1 m=1 ; holds the unit drains near the reference Vgs
+XMSC sum vcas sumc vss sg13_lv_nmos w=16u l=1u ng=1 m=1 ; holds the unit drains near the reference Vgs
 XMPT sum sum vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=2 ; I_trim diode
 XMO1 q1 sum vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=6 ; it1, three unit tails
 XMO1C it1 pcs q1 vdd sg13_lv_pmos w=4u l=1u ng=1 m=3 ; cascode, keeps Vsd equal to the diode over supply

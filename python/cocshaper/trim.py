@@ -9,7 +9,7 @@ from pathlib import Path
 
 from cocshaper.ngspice import RunError, run_batch
 
-N0 = 8
+N0 = 4
 CODE_MIN = 0
 CODE_MAX = 31
 TARGET_S = 1.00e-6

@@ -1,0 +1,97 @@
+* cdta_third integrator: tau at codes 16, 0 and 31, fed by the trim DAC and loaded by the output stage
+.param trimcode = 16
+
+* supply, stepped by 20 mV at 20 us with a 100 ns edge for the supply check
+Vdd vdd 0 PWL(0 {vdd} 20u {vdd} 20.1u {vdd+0.02})
+
+.include $ROOT/benches/include/sources.spice
+
+Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
+
+* The second stage passes 2.8 uA (four times 0.7 uA) that is set by the fixed
+* biases, so it is modelled as a copy of ib2 into a replica of the second stage's
+* bias diodes. It then follows process and supply as the second stage's does.
+Vib2 ib2 ib2_diode 0
+XMBC2 ib2_diode ib2_diode nb2 0 sg13_lv_nmos w=2u l=8u ng=1 m=1
+XMB2 nb2 nb2 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
+XMT1 it1 it1 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=6
+XMT2 it2 it2 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=2
+XMB1 ib1 ib1 nb1 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
+XMB1B nb1 nb1 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
+Fstanding vdd inp Vib2 3.64
+Isignal vdd inp DC 0 AC 1
+
+Xdut inp z z forward it3 ib3 vdd 0 cdta_third
+Vsense forward i3 0
+
+* next stage as load
+Xnext i3 out ibo vdd 0 output_stage
+Cadc out 0 1p
+
+* wiring between blocks, as in the channel
+Cw_i2 inp 0 20f
+Cw_i3 i3 0 20f
+Cw_it3 it3 0 15f
+
+.control
+set num_threads=1
+
+* tau = C/G from the -3 dB frequency of the forward copy's current gain
+foreach code 16 0 31
+  alterparam trimcode = $code
+  reset
+  ac dec 50 1k 100meg
+  let gain = abs(i(vsense))
+  let corner_level = gain[0]/sqrt(2)
+  meas ac f3db when gain=corner_level fall=1
+  let tau = 1e6/(2*pi*f3db)
+  set tau$code = "$&tau"
+  if $code = 16
+    let dc_gain = gain[0]
+    set dc_gain16 = "$&dc_gain"
+  end
+  destroy all
+end
+
+* supply step at idle, code 16: largest excursion of the forward copy, and the
+* part left 2 us after the edge, which the next stages do not filter away
+alterparam trimcode = 16
+reset
+tran 5n 40u 0 5n
+let forward = i(vsense)
+meas tran idle avg forward from=19u to=20u
+meas tran high max forward from=20u to=40u
+meas tran low min forward from=20u to=40u
+let shift_na = max(high - idle, idle - low)*1e9
+* the standing currents all follow the fixed bias, so the late part is taken
+* against the idle current scaled as the fixed bias ib2 moved
+let bias = i(vib2)
+meas tran bias_before avg bias from=19u to=20u
+meas tran bias_after avg bias from=35u to=40u
+let tracked = idle*bias_after/bias_before
+meas tran late_high max forward from=22u to=40u
+meas tran late_low min forward from=22u to=40u
+let late_na = max(late_high - tracked, tracked - late_low)*1e9
+let bias_pct = 100*(bias_after/bias_before - 1)
+let idle_ua = idle*1e6
+
+let tau16 = $tau16
+let tau0 = $tau0
+let tau31 = $tau31
+let span_fast = 100*(tau31/tau16 - 1)
+let span_slow = 100*(tau0/tau16 - 1)
+* late part as a share of the stage's own 500 fC output peak, 1.36 uA
+let share = 100*late_na/1360
+echo "forward_idle_ua = $&idle_ua"
+echo "dc_gain = $dc_gain16"
+echo "tau_us = $&tau16"
+echo "tau_code0_us = $&tau0"
+echo "tau_code31_us = $&tau31"
+echo "tau_span_fast_pct = $&span_fast"
+echo "tau_span_slow_pct = $&span_slow"
+echo "supply_shift_na = $&shift_na"
+echo "supply_bias_step_pct = $&bias_pct"
+echo "supply_late_na = $&late_na"
+echo "supply_share_pct = $&share"
+.endc
+.end

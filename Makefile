@@ -28,7 +28,7 @@ clean:
 	rm -rf build
 
 # transconductor linear range at tt, one cell at a time
-CELLS := bias_dac cdta_input cdta_second cdta_third output_stage
+CELLS := bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder
 CELL_NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: linear-range pulse signoff check

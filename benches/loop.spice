@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 .include $ROOT/benches/include/sources.spice
 
 * the channel with every loop broken for AC and closed for DC
-Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
+Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd 0 bias_dac
 X1 in sense z1 fb1 i1 it1 ib1 vdd 0 cdta_input
 X2 i1 z2 fb2 i2 it2 ib2 vdd 0 cdta_second
 X3 i2 z3 fb3 i3 it3 ib3 vdd 0 cdta_third
@@ -34,6 +34,13 @@ Vfb3 fb3 fb3x 0
 Lfb3 fb3x z3 1G
 Cfb3 fb3x 0 1
 Iinj3 0 z3 DC 0 AC 0
+
+* baseline holder loop: the correction reaches i3 through 1 GH for DC and is grounded for AC through 1 F
+Xbl out corrh ibl vdd 0 baseline_holder
+Vcorr corrh corrx 0
+Lcorr corrx i3 1G
+Ccorr corrx 0 1
+Iinj4 0 i3 DC 0 AC 0
 
 .control
 set num_threads=1
@@ -115,5 +122,19 @@ echo "integrator1_pm = $&pm1"
 echo "integrator2_pm = $&pm2"
 echo "integrator3_pm = $&pm3"
 echo "integrator_pm_deg = $&worst"
+
+* baseline holder loop, T = -i(vcorr)/i(inj), since the holder sinks more from i3 as out rises
+alter Iinj3 ac = 0
+alter Iinj4 ac = 1
+ac dec 20 1 100meg
+let tbl = -i(vcorr)
+let gain = db(tbl)
+let phase = 180/pi*cph(tbl)
+meas ac fbl when gain=0 fall=1
+meas ac pbl find phase at=fbl
+let pm_bl = 180 + pbl
+let fbl_khz = fbl/1e3
+echo "baseline_ugf_khz = $&fbl_khz"
+echo "baseline_pm_deg = $&pm_bl"
 .endc
 .end

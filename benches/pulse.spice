@@ -13,11 +13,12 @@ Vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xdut.xbl.vbl)
 tran 2n 21u 0 2n
 
-* baseline before the first charge
+* baseline before the first charge, and the holder's reference node for comparison
 meas tran baseline avg v(out) from=4u to=5u
+meas tran vbl avg v(xdut.xbl.vbl) from=4u to=5u
 
 * 100 fC
 meas tran top100 max v(out) from=5u to=15u
@@ -33,15 +34,19 @@ meas tran tpeak500 when slope=0 fall=1 from=15.3u to=19u
 let peak500 = (top500 - baseline2)*1000
 let peaking500 = (tpeak500 - 15.01u)*1e6
 
-* baseline against its 150 mV design value, as a share of the 500 fC peak
-let level = (baseline - 0.150)*1000/peak500*100
+* baseline against its design level, as a share of the 500 fC peak
+* The level is a fixed number, so the reference's own spread and mismatch count in it.
+let design_level = 0.100
+let level = (baseline - design_level)*1000/peak500*100
 let base_mv = baseline*1000
+let vbl_mv = vbl*1000
 
 echo "peak_mv = $&peak"
 echo "peaking_us = $&peaking"
 echo "peak500_mv = $&peak500"
 echo "peaking500_us = $&peaking500"
 echo "baseline_mv = $&base_mv"
+echo "vbl_mv = $&vbl_mv"
 echo "level_pct = $&level"
 .endc
 .end

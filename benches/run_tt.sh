@@ -19,7 +19,7 @@ cp "$models/.spiceinit" "$out/"
     echo ".lib $models/models/cornerCAP.lib cap_typ"
     echo ".option method=gear reltol=1e-4"
     echo ".param vdd=1.2"
-    for cell in bias_dac cdta_input cdta_second cdta_third output_stage; do
+    for cell in bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder; do
         echo ".include $root/build/netlist/$cell.spice"
     done
     echo ".include $root/spice/cocshaper.spice"

@@ -23,20 +23,20 @@ Rref3 iref3 0 100meg
 Cref3 iref3 0 1p
 
 * cdta_input under test
-Xdac1 iref1 trim4 trim3 trim2 trim1 trim0 tail1 nc_a1 nc_b1 bias1 nc_c1 nc_d1 nc_e1 vdd 0 bias_dac
+Xdac1 iref1 trim4 trim3 trim2 trim1 trim0 tail1 nc_a1 nc_b1 bias1 nc_c1 nc_d1 nc_e1 nc_f1 vdd 0 bias_dac
 X1 det1 det1 zt1 fbt1 outt1 tail1 bias1 vdd 0 cdta_input
 Cdet1 det1 0 10p
 Vz1 zt1 0 0.6
 Vfb1 fbt1 0 0.6
 
 * cdta_second under test, inp open
-Xdac2 iref2 trim4 trim3 trim2 trim1 trim0 nc_a2 tail2 nc_b2 nc_c2 bias2 nc_d2 nc_e2 vdd 0 bias_dac
+Xdac2 iref2 trim4 trim3 trim2 trim1 trim0 nc_a2 tail2 nc_b2 nc_c2 bias2 nc_d2 nc_e2 nc_f2 vdd 0 bias_dac
 X2 inp2 zt2 fbt2 outt2 tail2 bias2 vdd 0 cdta_second
 Vz2 zt2 0 0.6
 Vfb2 fbt2 0 0.6
 
 * cdta_third under test, inp open
-Xdac3 iref3 trim4 trim3 trim2 trim1 trim0 nc_a3 nc_b3 tail3 nc_c3 nc_d3 bias3 nc_e3 vdd 0 bias_dac
+Xdac3 iref3 trim4 trim3 trim2 trim1 trim0 nc_a3 nc_b3 tail3 nc_c3 nc_d3 bias3 nc_e3 nc_f3 vdd 0 bias_dac
 X3 inp3 zt3 fbt3 outt3 tail3 bias3 vdd 0 cdta_third
 Vz3 zt3 0 0.6
 Vfb3 fbt3 0 0.6

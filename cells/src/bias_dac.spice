@@ -1,6 +1,6 @@
 * bias_dac: reference mirror, 5-bit binary-weighted trim DAC and fixed bias currents
-.subckt bias_dac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd vss
-*.pininfo iref:I trim4:I trim3:I trim2:I trim1:I trim0:I it1:O it2:O it3:O ib1:O ib2:O ib3:O ibo:O vdd:B vss:B
+.subckt bias_dac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd vss
+*.pininfo iref:I trim4:I trim3:I trim2:I trim1:I trim0:I it1:O it2:O it3:O ib1:O ib2:O ib3:O ibo:O ibl:O vdd:B vss:B
 * reference, 1 uA
 XMREF iref iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=7 ; seven units of 0.14 uA
 * trim units, I_trim = I_unit (8 + code)
@@ -58,6 +58,7 @@ XMF1 ib1 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; input stage, 0.65 uA
 XMF2 ib2 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; second stage
 XMF3 ib3 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; third stage
 XMF4 ibo fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; output stage
+XMFL ibl iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=3 ; baseline holder, about 0.5 uA drawn from its bias diode
 * cascode gate bias
 XMF5 vcas fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 ; into a two-Vgs stack
 XMCB vcas vcas nc vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; upper diode

@@ -13,7 +13,7 @@ import numpy as np
 
 from cocshaper.ngspice import RunError, run_batch
 
-CELLS = ("bias_dac", "cdta_input", "cdta_second", "cdta_third", "output_stage")
+CELLS = ("bias_dac", "cdta_input", "cdta_second", "cdta_third", "output_stage", "baseline_holder")
 MISMATCH_PARAMETERS = {
     "sg13_lv_nmos": "sg13g2_lv_nmos_delvto_mm",
     "sg13_lv_pmos": "sg13g2_lv_pmos_delvto_mm",

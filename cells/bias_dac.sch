@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {bias_dac: reference mirror, 5-bit binary-weighted trim DAC, fixed bias currents} -100 -420 0 0 0.6 0.6 {}
-T {I_trim = I_unit (8 + code), I_unit = 0.14 uA x 1.78/2} -100 -370 0 0 0.4 0.4 {}
-T {trim units} 160 470 0 0 0.4 0.4 {}
+T {I_trim = I_unit (4 + code), I_unit = 0.14 uA x 2.12/2} -100 -370 0 0 0.4 0.4 {}
+T {trim units} 560 610 0 0 0.4 0.4 {}
 T {steering switches, the off side dumps to vdd} 360 270 0 0 0.3 0.3 {}
 T {summing cascode and output mirror} 100 -310 0 0 0.4 0.4 {}
 T {fixed biases, 0.65 uA each, free of the code} 1740 -310 0 0 0.4 0.4 {}
 T {cascode gate bias} 2520 -310 0 0 0.4 0.4 {}
-T {switch drivers} 0 800 0 0 0.4 0.4 {}
+T {switch drivers} 0 1000 0 0 0.4 0.4 {}
 T {seven units
-of 0.14 uA} -40 470 0 0 0.25 0.25 {}
-T {fixed eight units,
-w sets code 16 to 1.00 us} 120 470 0 0 0.25 0.25 {}
-T {bit 0, 1 unit} 330 470 0 0 0.25 0.25 {}
-T {bit 1, 2 units} 530 470 0 0 0.25 0.25 {}
-T {bit 2, 4 units} 810 470 0 0 0.25 0.25 {}
-T {bit 3, 8 units} 1090 470 0 0 0.25 0.25 {}
-T {bit 4, 16 units} 1370 470 0 0 0.25 0.25 {}
-T {nine units} 1730 470 0 0 0.25 0.25 {}
-T {PMOS stack current} 2700 470 0 0 0.25 0.25 {}
+of 0.14 uA} -40 570 0 0 0.25 0.25 {}
+T {fixed four units,
+w sets code 16 to 1.00 us} 120 570 0 0 0.25 0.25 {}
+T {bit 0, 1 unit} 330 570 0 0 0.25 0.25 {}
+T {bit 1, 2 units} 530 570 0 0 0.25 0.25 {}
+T {bit 2, 4 units} 810 570 0 0 0.25 0.25 {}
+T {bit 3, 8 units} 1090 570 0 0 0.25 0.25 {}
+T {bit 4, 16 units} 1370 570 0 0 0.25 0.25 {}
+T {nine units} 1730 570 0 0 0.25 0.25 {}
+T {PMOS stack current} 2700 570 0 0 0.25 0.25 {}
 T {holds the unit drains
 near the reference Vgs} -60 80 0 0 0.25 0.25 {}
 T {I_trim diode} 130 -250 0 0 0.25 0.25 {}
@@ -43,20 +43,20 @@ T {output stage} 2370 -250 0 0 0.25 0.25 {}
 T {into a two-Vgs
 stack} 2530 -260 0 0 0.25 0.25 {}
 T {upper diode} 2620 180 0 0 0.25 0.25 {}
-T {lower diode} 2500 470 0 0 0.25 0.25 {}
+T {lower diode} 2500 570 0 0 0.25 0.25 {}
 T {upper diode, same
 density as XMPT} 2740 -260 0 0 0.25 0.25 {}
 T {lower diode, sets the
 output cascode gates} 2840 -60 0 0 0.25 0.25 {}
 T {I_trim gate line} 260 40 0 0 0.25 0.25 {}
 T {summing node} 1620 100 0 0 0.25 0.25 {}
-T {input inverter, then the true phase} 0 830 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -100 320 0 0 {name=p1 lab=iref}
-C {devices/ipin.sym} 1500 650 0 0 {name=p2 lab=trim4}
-C {devices/ipin.sym} 1120 650 0 0 {name=p3 lab=trim3}
-C {devices/ipin.sym} 740 650 0 0 {name=p4 lab=trim2}
-C {devices/ipin.sym} 360 650 0 0 {name=p5 lab=trim1}
-C {devices/ipin.sym} -20 650 0 0 {name=p6 lab=trim0}
+T {input inverter, then the true phase} 0 1030 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -100 420 0 0 {name=p1 lab=iref}
+C {devices/ipin.sym} 1500 850 0 0 {name=p2 lab=trim4}
+C {devices/ipin.sym} 1120 850 0 0 {name=p3 lab=trim3}
+C {devices/ipin.sym} 740 850 0 0 {name=p4 lab=trim2}
+C {devices/ipin.sym} 360 850 0 0 {name=p5 lab=trim1}
+C {devices/ipin.sym} -20 850 0 0 {name=p6 lab=trim0}
 C {devices/opin.sym} 380 60 0 0 {name=p7 lab=it1}
 C {devices/opin.sym} 540 60 0 0 {name=p8 lab=it2}
 C {devices/opin.sym} 700 60 0 0 {name=p9 lab=it3}
@@ -64,58 +64,65 @@ C {devices/opin.sym} 1940 -40 0 0 {name=p10 lab=ib1}
 C {devices/opin.sym} 2100 -40 0 0 {name=p11 lab=ib2}
 C {devices/opin.sym} 2260 -40 0 0 {name=p12 lab=ib3}
 C {devices/opin.sym} 2420 -40 0 0 {name=p13 lab=ibo}
+C {devices/opin.sym} 1940 400 0 0 {name=p16 lab=ibl}
 C {devices/iopin.sym} -100 -200 0 1 {name=p14 lab=vdd}
-C {devices/iopin.sym} -100 460 0 1 {name=p15 lab=vss}
+C {devices/iopin.sym} -100 560 0 1 {name=p15 lab=vss}
 N -100 -200 2840 -200 {lab=vdd}
-N -100 460 2840 460 {lab=vss}
-N -100 320 1740 320 {lab=iref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MREF w=2u l=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-N -20 320 -20 380 {lab=iref}
-N 20 320 20 350 {lab=iref}
-N 20 410 20 460 {lab=vss}
-N 20 380 40 380 {lab=vss}
-N 40 380 40 460 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 380 0 0 {name=MDF w=1.78u l=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-N 140 320 140 380 {lab=iref}
-N 180 410 180 460 {lab=vss}
-N 180 380 200 380 {lab=vss}
-N 200 380 200 460 {lab=vss}
-N 180 140 180 350 {lab=sumc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 380 0 0 {name=MD0 w=1.78u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 340 320 340 380 {lab=iref}
-N 380 410 380 460 {lab=vss}
-N 380 380 400 380 {lab=vss}
-N 400 380 400 460 {lab=vss}
-N 380 250 380 350 {lab=d0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 380 0 0 {name=MD1 w=1.78u l=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-N 620 320 620 380 {lab=iref}
-N 660 410 660 460 {lab=vss}
-N 660 380 680 380 {lab=vss}
-N 680 380 680 460 {lab=vss}
-N 660 250 660 350 {lab=d1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 380 0 0 {name=MD2 w=1.78u l=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-N 900 320 900 380 {lab=iref}
-N 940 410 940 460 {lab=vss}
-N 940 380 960 380 {lab=vss}
-N 960 380 960 460 {lab=vss}
-N 940 250 940 350 {lab=d2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=MD3 w=1.78u l=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-N 1180 320 1180 380 {lab=iref}
-N 1220 410 1220 460 {lab=vss}
-N 1220 380 1240 380 {lab=vss}
-N 1240 380 1240 460 {lab=vss}
-N 1220 250 1220 350 {lab=d3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 380 0 0 {name=MD4 w=1.78u l=8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-N 1460 320 1460 380 {lab=iref}
-N 1500 410 1500 460 {lab=vss}
-N 1500 380 1520 380 {lab=vss}
-N 1520 380 1520 460 {lab=vss}
-N 1500 250 1500 350 {lab=d4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 380 0 0 {name=MFB w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
-N 1740 320 1740 380 {lab=iref}
-N 1780 410 1780 460 {lab=vss}
-N 1780 380 1800 380 {lab=vss}
-N 1800 380 1800 460 {lab=vss}
+N -100 560 2840 560 {lab=vss}
+N -100 420 1900 420 {lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MREF w=2u l=8u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+N -20 420 -20 480 {lab=iref}
+N 20 420 20 450 {lab=iref}
+N 20 510 20 560 {lab=vss}
+N 20 480 40 480 {lab=vss}
+N 40 480 40 560 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=MDF w=2.12u l=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 140 420 140 480 {lab=iref}
+N 180 510 180 560 {lab=vss}
+N 180 480 200 480 {lab=vss}
+N 200 480 200 560 {lab=vss}
+N 180 140 180 300 {lab=sumc}
+N 180 360 180 450 {lab=uf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 480 0 0 {name=MD0 w=2.12u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 420 340 480 {lab=iref}
+N 380 510 380 560 {lab=vss}
+N 380 480 400 480 {lab=vss}
+N 400 480 400 560 {lab=vss}
+N 380 250 380 300 {lab=d0}
+N 380 360 380 450 {lab=u0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=MD1 w=2.12u l=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 620 420 620 480 {lab=iref}
+N 660 510 660 560 {lab=vss}
+N 660 480 680 480 {lab=vss}
+N 680 480 680 560 {lab=vss}
+N 660 250 660 300 {lab=d1}
+N 660 360 660 450 {lab=u1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 480 0 0 {name=MD2 w=2.12u l=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 900 420 900 480 {lab=iref}
+N 940 510 940 560 {lab=vss}
+N 940 480 960 480 {lab=vss}
+N 960 480 960 560 {lab=vss}
+N 940 250 940 300 {lab=d2}
+N 940 360 940 450 {lab=u2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MD3 w=2.12u l=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+N 1180 420 1180 480 {lab=iref}
+N 1220 510 1220 560 {lab=vss}
+N 1220 480 1240 480 {lab=vss}
+N 1240 480 1240 560 {lab=vss}
+N 1220 250 1220 300 {lab=d3}
+N 1220 360 1220 450 {lab=u3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 480 0 0 {name=MD4 w=2.12u l=8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+N 1460 420 1460 480 {lab=iref}
+N 1500 510 1500 560 {lab=vss}
+N 1500 480 1520 480 {lab=vss}
+N 1520 480 1520 560 {lab=vss}
+N 1500 250 1500 300 {lab=d4}
+N 1500 360 1500 450 {lab=u4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 480 0 0 {name=MFB w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 1740 420 1740 480 {lab=iref}
+N 1780 510 1780 560 {lab=vss}
+N 1780 480 1800 480 {lab=vss}
+N 1800 480 1800 560 {lab=vss}
 N 180 140 1720 140 {lab=sumc}
 C {devices/capa.sym} 1720 170 0 0 {name=CW2 value=10f m=1}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -184,7 +191,7 @@ N 1460 220 1460 170 {lab=b4}
 C {devices/lab_pin.sym} 1460 170 3 0 {name=l20 sig_type=std_logic lab=b4}
 N 1680 220 1680 170 {lab=bn4}
 C {devices/lab_pin.sym} 1680 170 3 0 {name=l21 sig_type=std_logic lab=bn4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSC w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSC w=16u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 90 180 140 {lab=sumc}
 N 100 60 140 60 {lab=vcas}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l22 sig_type=std_logic lab=vcas}
@@ -241,7 +248,7 @@ N 1780 -170 1780 -200 {lab=vdd}
 N 1780 -140 1800 -140 {lab=vdd}
 N 1800 -140 1800 -200 {lab=vdd}
 N 1780 -110 1780 -90 {lab=fbias}
-N 1780 -90 1780 350 {lab=fbias}
+N 1780 -90 1780 450 {lab=fbias}
 N 1740 -140 1740 -90 {lab=fbias}
 N 1740 -90 2540 -90 {lab=fbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -140 0 0 {name=MF1 w=2u l=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
@@ -281,13 +288,13 @@ N 2540 220 2540 160 {lab=vcas}
 N 2540 160 2580 160 {lab=vcas}
 N 2580 220 2600 220 {lab=vss}
 C {devices/lab_pin.sym} 2600 220 0 1 {name=l30 sig_type=std_logic lab=vss}
-N 2580 250 2580 350 {lab=nc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 380 0 0 {name=MCB2 w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
-N 2540 380 2540 300 {lab=nc}
+N 2580 250 2580 450 {lab=nc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 480 0 0 {name=MCB2 w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 2540 480 2540 300 {lab=nc}
 N 2540 300 2580 300 {lab=nc}
-N 2580 410 2580 460 {lab=vss}
-N 2580 380 2600 380 {lab=vss}
-N 2600 380 2600 460 {lab=vss}
+N 2580 510 2580 560 {lab=vss}
+N 2580 480 2600 480 {lab=vss}
+N 2600 480 2600 560 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -140 0 0 {name=MPS1 w=2u l=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 2780 -170 2780 -200 {lab=vdd}
 N 2780 -140 2800 -140 {lab=vdd}
@@ -300,149 +307,149 @@ N 2780 -40 2800 -40 {lab=vdd}
 C {devices/lab_pin.sym} 2800 -40 0 1 {name=l31 sig_type=std_logic lab=vdd}
 N 2740 -40 2740 10 {lab=pcs}
 N 2740 10 2780 10 {lab=pcs}
-N 2780 -10 2780 350 {lab=pcs}
+N 2780 -10 2780 450 {lab=pcs}
 N 2780 100 2820 100 {lab=pcs}
 C {devices/lab_pin.sym} 2820 100 0 1 {name=l32 sig_type=std_logic lab=pcs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 380 0 0 {name=MFN w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
-N 2700 380 2740 380 {lab=iref}
-C {devices/lab_pin.sym} 2700 380 0 0 {name=l33 sig_type=std_logic lab=iref}
-N 2780 410 2780 460 {lab=vss}
-N 2780 380 2800 380 {lab=vss}
-N 2800 380 2800 460 {lab=vss}
-N -20 540 1880 540 {lab=vdd}
-C {devices/lab_pin.sym} -20 540 0 0 {name=l34 sig_type=std_logic lab=vdd}
-N -20 760 1880 760 {lab=vss}
-C {devices/lab_pin.sym} -20 760 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 600 0 0 {name=IP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 700 0 0 {name=IN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 60 540 60 570 {lab=vdd}
-N 60 600 80 600 {lab=vdd}
-N 80 600 80 540 {lab=vdd}
-N 60 730 60 760 {lab=vss}
-N 60 700 80 700 {lab=vss}
-N 80 700 80 760 {lab=vss}
-N 20 600 20 700 {lab=trim0}
-N -20 650 20 650 {lab=trim0}
-N 60 630 60 670 {lab=bn0}
-N 60 650 140 650 {lab=bn0}
-C {devices/lab_pin.sym} 140 650 0 1 {name=l36 sig_type=std_logic lab=bn0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=BP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=BN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 220 540 220 570 {lab=vdd}
-N 220 600 240 600 {lab=vdd}
-N 240 600 240 540 {lab=vdd}
-N 220 730 220 760 {lab=vss}
-N 220 700 240 700 {lab=vss}
-N 240 700 240 760 {lab=vss}
-N 180 600 180 700 {lab=bn0}
-N 140 650 180 650 {lab=bn0}
-N 220 630 220 670 {lab=b0}
-N 220 650 300 650 {lab=b0}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l37 sig_type=std_logic lab=b0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=IP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 700 0 0 {name=IN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 440 540 440 570 {lab=vdd}
-N 440 600 460 600 {lab=vdd}
-N 460 600 460 540 {lab=vdd}
-N 440 730 440 760 {lab=vss}
-N 440 700 460 700 {lab=vss}
-N 460 700 460 760 {lab=vss}
-N 400 600 400 700 {lab=trim1}
-N 360 650 400 650 {lab=trim1}
-N 440 630 440 670 {lab=bn1}
-N 440 650 520 650 {lab=bn1}
-C {devices/lab_pin.sym} 520 650 0 1 {name=l38 sig_type=std_logic lab=bn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 600 0 0 {name=BP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 700 0 0 {name=BN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 600 540 600 570 {lab=vdd}
-N 600 600 620 600 {lab=vdd}
-N 620 600 620 540 {lab=vdd}
-N 600 730 600 760 {lab=vss}
-N 600 700 620 700 {lab=vss}
-N 620 700 620 760 {lab=vss}
-N 560 600 560 700 {lab=bn1}
-N 520 650 560 650 {lab=bn1}
-N 600 630 600 670 {lab=b1}
-N 600 650 680 650 {lab=b1}
-C {devices/lab_pin.sym} 680 650 0 1 {name=l39 sig_type=std_logic lab=b1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=IP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=IN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 540 820 570 {lab=vdd}
-N 820 600 840 600 {lab=vdd}
-N 840 600 840 540 {lab=vdd}
-N 820 730 820 760 {lab=vss}
-N 820 700 840 700 {lab=vss}
-N 840 700 840 760 {lab=vss}
-N 780 600 780 700 {lab=trim2}
-N 740 650 780 650 {lab=trim2}
-N 820 630 820 670 {lab=bn2}
-N 820 650 900 650 {lab=bn2}
-C {devices/lab_pin.sym} 900 650 0 1 {name=l40 sig_type=std_logic lab=bn2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=BP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 700 0 0 {name=BN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 980 540 980 570 {lab=vdd}
-N 980 600 1000 600 {lab=vdd}
-N 1000 600 1000 540 {lab=vdd}
-N 980 730 980 760 {lab=vss}
-N 980 700 1000 700 {lab=vss}
-N 1000 700 1000 760 {lab=vss}
-N 940 600 940 700 {lab=bn2}
-N 900 650 940 650 {lab=bn2}
-N 980 630 980 670 {lab=b2}
-N 980 650 1060 650 {lab=b2}
-C {devices/lab_pin.sym} 1060 650 0 1 {name=l41 sig_type=std_logic lab=b2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 600 0 0 {name=IP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 700 0 0 {name=IN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1200 540 1200 570 {lab=vdd}
-N 1200 600 1220 600 {lab=vdd}
-N 1220 600 1220 540 {lab=vdd}
-N 1200 730 1200 760 {lab=vss}
-N 1200 700 1220 700 {lab=vss}
-N 1220 700 1220 760 {lab=vss}
-N 1160 600 1160 700 {lab=trim3}
-N 1120 650 1160 650 {lab=trim3}
-N 1200 630 1200 670 {lab=bn3}
-N 1200 650 1280 650 {lab=bn3}
-C {devices/lab_pin.sym} 1280 650 0 1 {name=l42 sig_type=std_logic lab=bn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 600 0 0 {name=BP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 700 0 0 {name=BN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1360 540 1360 570 {lab=vdd}
-N 1360 600 1380 600 {lab=vdd}
-N 1380 600 1380 540 {lab=vdd}
-N 1360 730 1360 760 {lab=vss}
-N 1360 700 1380 700 {lab=vss}
-N 1380 700 1380 760 {lab=vss}
-N 1320 600 1320 700 {lab=bn3}
-N 1280 650 1320 650 {lab=bn3}
-N 1360 630 1360 670 {lab=b3}
-N 1360 650 1440 650 {lab=b3}
-C {devices/lab_pin.sym} 1440 650 0 1 {name=l43 sig_type=std_logic lab=b3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=IP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 700 0 0 {name=IN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1580 540 1580 570 {lab=vdd}
-N 1580 600 1600 600 {lab=vdd}
-N 1600 600 1600 540 {lab=vdd}
-N 1580 730 1580 760 {lab=vss}
-N 1580 700 1600 700 {lab=vss}
-N 1600 700 1600 760 {lab=vss}
-N 1540 600 1540 700 {lab=trim4}
-N 1500 650 1540 650 {lab=trim4}
-N 1580 630 1580 670 {lab=bn4}
-N 1580 650 1660 650 {lab=bn4}
-C {devices/lab_pin.sym} 1660 650 0 1 {name=l44 sig_type=std_logic lab=bn4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 600 0 0 {name=BP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 700 0 0 {name=BN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1740 540 1740 570 {lab=vdd}
-N 1740 600 1760 600 {lab=vdd}
-N 1760 600 1760 540 {lab=vdd}
-N 1740 730 1740 760 {lab=vss}
-N 1740 700 1760 700 {lab=vss}
-N 1760 700 1760 760 {lab=vss}
-N 1700 600 1700 700 {lab=bn4}
-N 1660 650 1700 650 {lab=bn4}
-N 1740 630 1740 670 {lab=b4}
-N 1740 650 1820 650 {lab=b4}
-C {devices/lab_pin.sym} 1820 650 0 1 {name=l45 sig_type=std_logic lab=b4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 480 0 0 {name=MFN w=2u l=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 2700 480 2740 480 {lab=iref}
+C {devices/lab_pin.sym} 2700 480 0 0 {name=l33 sig_type=std_logic lab=iref}
+N 2780 510 2780 560 {lab=vss}
+N 2780 480 2800 480 {lab=vss}
+N 2800 480 2800 560 {lab=vss}
+N -20 740 1880 740 {lab=vdd}
+C {devices/lab_pin.sym} -20 740 0 0 {name=l34 sig_type=std_logic lab=vdd}
+N -20 960 1880 960 {lab=vss}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 800 0 0 {name=IP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 900 0 0 {name=IN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 60 740 60 770 {lab=vdd}
+N 60 800 80 800 {lab=vdd}
+N 80 800 80 740 {lab=vdd}
+N 60 930 60 960 {lab=vss}
+N 60 900 80 900 {lab=vss}
+N 80 900 80 960 {lab=vss}
+N 20 800 20 900 {lab=trim0}
+N -20 850 20 850 {lab=trim0}
+N 60 830 60 870 {lab=bn0}
+N 60 850 140 850 {lab=bn0}
+C {devices/lab_pin.sym} 140 850 0 1 {name=l36 sig_type=std_logic lab=bn0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=BP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=BN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 740 220 770 {lab=vdd}
+N 220 800 240 800 {lab=vdd}
+N 240 800 240 740 {lab=vdd}
+N 220 930 220 960 {lab=vss}
+N 220 900 240 900 {lab=vss}
+N 240 900 240 960 {lab=vss}
+N 180 800 180 900 {lab=bn0}
+N 140 850 180 850 {lab=bn0}
+N 220 830 220 870 {lab=b0}
+N 220 850 300 850 {lab=b0}
+C {devices/lab_pin.sym} 300 850 0 1 {name=l37 sig_type=std_logic lab=b0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=IP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=IN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 740 440 770 {lab=vdd}
+N 440 800 460 800 {lab=vdd}
+N 460 800 460 740 {lab=vdd}
+N 440 930 440 960 {lab=vss}
+N 440 900 460 900 {lab=vss}
+N 460 900 460 960 {lab=vss}
+N 400 800 400 900 {lab=trim1}
+N 360 850 400 850 {lab=trim1}
+N 440 830 440 870 {lab=bn1}
+N 440 850 520 850 {lab=bn1}
+C {devices/lab_pin.sym} 520 850 0 1 {name=l38 sig_type=std_logic lab=bn1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 800 0 0 {name=BP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 900 0 0 {name=BN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 740 600 770 {lab=vdd}
+N 600 800 620 800 {lab=vdd}
+N 620 800 620 740 {lab=vdd}
+N 600 930 600 960 {lab=vss}
+N 600 900 620 900 {lab=vss}
+N 620 900 620 960 {lab=vss}
+N 560 800 560 900 {lab=bn1}
+N 520 850 560 850 {lab=bn1}
+N 600 830 600 870 {lab=b1}
+N 600 850 680 850 {lab=b1}
+C {devices/lab_pin.sym} 680 850 0 1 {name=l39 sig_type=std_logic lab=b1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=IP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=IN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 740 820 770 {lab=vdd}
+N 820 800 840 800 {lab=vdd}
+N 840 800 840 740 {lab=vdd}
+N 820 930 820 960 {lab=vss}
+N 820 900 840 900 {lab=vss}
+N 840 900 840 960 {lab=vss}
+N 780 800 780 900 {lab=trim2}
+N 740 850 780 850 {lab=trim2}
+N 820 830 820 870 {lab=bn2}
+N 820 850 900 850 {lab=bn2}
+C {devices/lab_pin.sym} 900 850 0 1 {name=l40 sig_type=std_logic lab=bn2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=BP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 900 0 0 {name=BN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 980 740 980 770 {lab=vdd}
+N 980 800 1000 800 {lab=vdd}
+N 1000 800 1000 740 {lab=vdd}
+N 980 930 980 960 {lab=vss}
+N 980 900 1000 900 {lab=vss}
+N 1000 900 1000 960 {lab=vss}
+N 940 800 940 900 {lab=bn2}
+N 900 850 940 850 {lab=bn2}
+N 980 830 980 870 {lab=b2}
+N 980 850 1060 850 {lab=b2}
+C {devices/lab_pin.sym} 1060 850 0 1 {name=l41 sig_type=std_logic lab=b2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 800 0 0 {name=IP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 900 0 0 {name=IN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1200 740 1200 770 {lab=vdd}
+N 1200 800 1220 800 {lab=vdd}
+N 1220 800 1220 740 {lab=vdd}
+N 1200 930 1200 960 {lab=vss}
+N 1200 900 1220 900 {lab=vss}
+N 1220 900 1220 960 {lab=vss}
+N 1160 800 1160 900 {lab=trim3}
+N 1120 850 1160 850 {lab=trim3}
+N 1200 830 1200 870 {lab=bn3}
+N 1200 850 1280 850 {lab=bn3}
+C {devices/lab_pin.sym} 1280 850 0 1 {name=l42 sig_type=std_logic lab=bn3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 800 0 0 {name=BP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 900 0 0 {name=BN3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1360 740 1360 770 {lab=vdd}
+N 1360 800 1380 800 {lab=vdd}
+N 1380 800 1380 740 {lab=vdd}
+N 1360 930 1360 960 {lab=vss}
+N 1360 900 1380 900 {lab=vss}
+N 1380 900 1380 960 {lab=vss}
+N 1320 800 1320 900 {lab=bn3}
+N 1280 850 1320 850 {lab=bn3}
+N 1360 830 1360 870 {lab=b3}
+N 1360 850 1440 850 {lab=b3}
+C {devices/lab_pin.sym} 1440 850 0 1 {name=l43 sig_type=std_logic lab=b3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=IP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=IN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1580 740 1580 770 {lab=vdd}
+N 1580 800 1600 800 {lab=vdd}
+N 1600 800 1600 740 {lab=vdd}
+N 1580 930 1580 960 {lab=vss}
+N 1580 900 1600 900 {lab=vss}
+N 1600 900 1600 960 {lab=vss}
+N 1540 800 1540 900 {lab=trim4}
+N 1500 850 1540 850 {lab=trim4}
+N 1580 830 1580 870 {lab=bn4}
+N 1580 850 1660 850 {lab=bn4}
+C {devices/lab_pin.sym} 1660 850 0 1 {name=l44 sig_type=std_logic lab=bn4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 800 0 0 {name=BP4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 900 0 0 {name=BN4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1740 740 1740 770 {lab=vdd}
+N 1740 800 1760 800 {lab=vdd}
+N 1760 800 1760 740 {lab=vdd}
+N 1740 930 1740 960 {lab=vss}
+N 1740 900 1760 900 {lab=vss}
+N 1760 900 1760 960 {lab=vss}
+N 1700 800 1700 900 {lab=bn4}
+N 1660 850 1700 850 {lab=bn4}
+N 1740 830 1740 870 {lab=b4}
+N 1740 850 1820 850 {lab=b4}
+C {devices/lab_pin.sym} 1820 850 0 1 {name=l45 sig_type=std_logic lab=b4}
 C {devices/lab_wire.sym} 780 140 0 0 {name=l46 sig_type=std_logic lab=sumc}
 C {devices/lab_wire.sym} 450 250 0 0 {name=l47 sig_type=std_logic lab=d0}
 C {devices/lab_wire.sym} 730 250 0 0 {name=l48 sig_type=std_logic lab=d1}
@@ -456,3 +463,45 @@ C {devices/lab_wire.sym} 700 -80 3 0 {name=l55 sig_type=std_logic lab=q3}
 C {devices/lab_wire.sym} 1860 -90 0 0 {name=l56 sig_type=std_logic lab=fbias}
 C {devices/lab_wire.sym} 2580 270 3 0 {name=l57 sig_type=std_logic lab=nc}
 C {devices/lab_wire.sym} 2780 -80 3 0 {name=l58 sig_type=std_logic lab=ps}
+T {unit cascodes, one a bit, so every
+unit sees the same Vds at any code} 1580 310 0 0 0.25 0.25 {}
+T {baseline holder,
+about 0.5 uA} 1960 570 0 0 0.25 0.25 {}
+N 100 390 1460 390 {lab=vcas}
+C {devices/lab_pin.sym} 100 390 0 0 {name=l59 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 330 0 0 {name=MDFC w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 140 330 140 390 {lab=vcas}
+N 180 330 200 330 {lab=vss}
+C {devices/lab_pin.sym} 200 330 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 180 400 3 0 {name=l61 sig_type=std_logic lab=uf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 330 0 0 {name=MD0C w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 330 340 390 {lab=vcas}
+N 380 330 400 330 {lab=vss}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 380 400 3 0 {name=l63 sig_type=std_logic lab=u0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 330 0 0 {name=MD1C w=2u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 620 330 620 390 {lab=vcas}
+N 660 330 680 330 {lab=vss}
+C {devices/lab_pin.sym} 680 330 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 660 400 3 0 {name=l65 sig_type=std_logic lab=u1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 330 0 0 {name=MD2C w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 900 330 900 390 {lab=vcas}
+N 940 330 960 330 {lab=vss}
+C {devices/lab_pin.sym} 960 330 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 940 400 3 0 {name=l67 sig_type=std_logic lab=u2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 330 0 0 {name=MD3C w=2u l=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+N 1180 330 1180 390 {lab=vcas}
+N 1220 330 1240 330 {lab=vss}
+C {devices/lab_pin.sym} 1240 330 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1220 400 3 0 {name=l69 sig_type=std_logic lab=u3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 330 0 0 {name=MD4C w=2u l=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+N 1460 330 1460 390 {lab=vcas}
+N 1500 330 1520 330 {lab=vss}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1500 400 3 0 {name=l71 sig_type=std_logic lab=u4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=MFL w=2u l=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+N 1900 420 1900 480 {lab=iref}
+N 1940 400 1940 450 {lab=ibl}
+N 1940 510 1940 560 {lab=vss}
+N 1940 480 1960 480 {lab=vss}
+N 1960 480 1960 560 {lab=vss}

@@ -6,7 +6,7 @@ Vdd vdd 0 PWL(0 {vdd} 20u {vdd} 20.1u {vdd+0.02})
 
 .include $ROOT/benches/include/sources.spice
 
-Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
+Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd 0 bias_dac
 
 * The input stage's 1.9 uA standing current is drawn from its fixed bias ib1,
 * so it is modelled as a copy of ib1 into a replica of the input stage's bias

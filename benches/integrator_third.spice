@@ -6,7 +6,7 @@ Vdd vdd 0 PWL(0 {vdd} 20u {vdd} 20.1u {vdd+0.02})
 
 .include $ROOT/benches/include/sources.spice
 
-Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo vdd 0 bias_dac
+Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd 0 bias_dac
 
 * The second stage passes 2.8 uA (four times 0.7 uA) that is set by the fixed
 * biases, so it is modelled as a copy of ib2 into a replica of the second stage's
@@ -24,8 +24,9 @@ Isignal vdd inp DC 0 AC 1
 Xdut inp z z forward it3 ib3 vdd 0 cdta_third
 Vsense forward i3 0
 
-* next stage as load
+* next stage as load, with the holder that keeps its input at the channel's level
 Xnext i3 out ibo vdd 0 output_stage
+Xhold out i3 ibl vdd 0 baseline_holder
 Cadc out 0 1p
 
 * wiring between blocks, as in the channel

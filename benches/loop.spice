@@ -12,7 +12,6 @@ X1 in sense z1 fb1 i1 it1 ib1 vdd 0 cdta_input
 X2 i1 z2 fb2 i2 it2 ib2 vdd 0 cdta_second
 X3 i2 z3 fb3 i3 it3 ib3 vdd 0 cdta_third
 Xout i3 out ibo vdd 0 output_stage
-Xinterim iref i1 i3 vdd 0 interim_standing
 Cdet in 0 10p
 Cadc out 0 1p
 
@@ -89,8 +88,8 @@ end
 
 * input time constant: the charge's mean time on the detector capacitance,
 * from the area of the dip on in, idle (5 fC) and at the 500 fC peak.
-* The integrator loops are closed for it, since the 1 F grounds stall the
-* transient's first step.
+* The integrator and holder loops are closed for it, since the 1 F grounds stall
+* the transient's first step.
 alterparam drawn = 0
 alterparam charge = 5f
 reset
@@ -100,6 +99,8 @@ alter lfb2 = 1n
 alter cfb2 = 1f
 alter lfb3 = 1n
 alter cfb3 = 1f
+alter lcorr = 1n
+alter ccorr = 1f
 tran 0.5n 2.6u 0 0.5n
 meas tran rest5 avg v(in) from=1.5u to=2u
 let dip5 = rest5 - v(in)
@@ -114,6 +115,8 @@ alter lfb2 = 1n
 alter cfb2 = 1f
 alter lfb3 = 1n
 alter cfb3 = 1f
+alter lcorr = 1n
+alter ccorr = 1f
 tran 0.5n 2.6u 0 0.5n
 meas tran rest500 avg v(in) from=1.5u to=2u
 let dip500 = rest500 - v(in)
@@ -130,6 +133,8 @@ alter lfb2 = 1G
 alter cfb2 = 1
 alter lfb3 = 1G
 alter cfb3 = 1
+alter lcorr = 1G
+alter ccorr = 1
 alter Vinj ac = 0
 alter Iinj1 ac = 1
 ac dec 50 1k 1g

@@ -15,19 +15,19 @@ Rref3 iref3 0 100meg
 Cref3 iref3 0 1p
 
 * first stage: the detector's charge behind 10 pF at 5 us, loaded by the second stage
-Xdac1 iref trim4 trim3 trim2 trim1 trim0 it1a it2a it3a ib1a ib2a ib3a iboa vdd 0 bias_dac
+Xdac1 iref trim4 trim3 trim2 trim1 trim0 it1a it2a it3a ib1a ib2a ib3a iboa ibla vdd 0 bias_dac
 Idet in 0 PWL(0 0 5u 0 5.005u {charge/15n} 5.015u {charge/15n} 5.02u 0)
 Cdet in 0 10p
 X1 in in z1 z1 first it1a ib1a vdd 0 cdta_input
 Vfirst first i1a 0
 X2a i1a z2a z2a i2a it2a ib2a vdd 0 cdta_second
-Xinterim iref i1a i3a vdd 0 interim_standing
 X3a i2a z3a z3a i3a it3a ib3a vdd 0 cdta_third
 Xouta i3a outa iboa vdd 0 output_stage
+Xbla outa i3a ibla vdd 0 baseline_holder
 
 * second stage: the first stage's standing current, a copy of ib1 as in the input
 * stage, and its 500 fC output, a first-order decay of 1.1 uA with tau 0.45 us
-Xdac2 iref2 trim4 trim3 trim2 trim1 trim0 it1b it2b it3b ib1b ib2b ib3b ibob vdd 0 bias_dac
+Xdac2 iref2 trim4 trim3 trim2 trim1 trim0 it1b it2b it3b ib1b ib2b ib3b ibob iblb vdd 0 bias_dac
 Vib1b ib1b ib1b_diode 0
 XMBC1b ib1b_diode ib1b_diode nb1b 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
 XMB1b nb1b nb1b 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
@@ -38,10 +38,11 @@ X2b inp2 z2b z2b second it2b ib2b vdd 0 cdta_second
 Vsecond second i2b 0
 X3b i2b z3b z3b i3b it3b ib3b vdd 0 cdta_third
 Xoutb i3b outb ibob vdd 0 output_stage
+Xblb outb i3b iblb vdd 0 baseline_holder
 
 * third stage: four times the second stage's standing current, a copy of ib2,
 * and its 500 fC output, t/tau exp(1 - t/tau) peaking at 1.84 uA with tau 0.4 us
-Xdac3 iref3 trim4 trim3 trim2 trim1 trim0 it1c it2c it3c ib1c ib2c ib3c iboc vdd 0 bias_dac
+Xdac3 iref3 trim4 trim3 trim2 trim1 trim0 it1c it2c it3c ib1c ib2c ib3c iboc iblc vdd 0 bias_dac
 Vib2c ib2c ib2c_diode 0
 XMBC2c ib2c_diode ib2c_diode nb2c 0 sg13_lv_nmos w=2u l=8u ng=1 m=1
 XMB2c nb2c nb2c 0 0 sg13_lv_nmos w=2u l=8u ng=1 m=10
@@ -54,6 +55,7 @@ Bpulse3 vdd inp3 I = {charge/500f}*1.84u*u(time-5u)*((time-5u)/0.4u)*exp(1 - (ti
 X3c inp3 z3c z3c third it3c ib3c vdd 0 cdta_third
 Vthird third i3c 0
 Xoutc i3c outc iboc vdd 0 output_stage
+Xblc outc i3c iblc vdd 0 baseline_holder
 
 * wiring between blocks, as in the channel
 Cw_i1 i1a 0 20f

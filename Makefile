@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 SOURCES := $(wildcard cells/src/*.spice)
 
 # drawn by hand in xschem; the generator must not overwrite them
-DRAWN := cdta_second cdta_third
+DRAWN := bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder
 GENERATED_SOURCES := $(filter-out $(DRAWN:%=cells/src/%.spice),$(SOURCES))
 
 .PHONY: netlists schematics test clean

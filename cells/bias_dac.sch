@@ -248,7 +248,8 @@ N 1780 -170 1780 -200 {lab=vdd}
 N 1780 -140 1800 -140 {lab=vdd}
 N 1800 -140 1800 -200 {lab=vdd}
 N 1780 -110 1780 -90 {lab=fbias}
-N 1780 -90 1780 450 {lab=fbias}
+N 1780 -90 1780 300 {lab=fbias}
+N 1780 360 1780 450 {lab=fbx}
 N 1740 -140 1740 -90 {lab=fbias}
 N 1740 -90 2540 -90 {lab=fbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -140 0 0 {name=MF1 w=2u l=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
@@ -464,7 +465,7 @@ C {devices/lab_wire.sym} 1860 -90 0 0 {name=l56 sig_type=std_logic lab=fbias}
 C {devices/lab_wire.sym} 2580 270 3 0 {name=l57 sig_type=std_logic lab=nc}
 C {devices/lab_wire.sym} 2780 -80 3 0 {name=l58 sig_type=std_logic lab=ps}
 T {unit cascodes, one a bit, so every
-unit sees the same Vds at any code} 1580 310 0 0 0.25 0.25 {}
+unit sees the same Vds at any code} 1530 250 0 0 0.25 0.25 {}
 T {baseline holder,
 about 0.5 uA} 1960 570 0 0 0.25 0.25 {}
 N 100 390 1460 390 {lab=vcas}
@@ -505,3 +506,11 @@ N 1940 400 1940 450 {lab=ibl}
 N 1940 510 1940 560 {lab=vss}
 N 1940 480 1960 480 {lab=vss}
 N 1960 480 1960 560 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 330 0 0 {name=MFBC w=2u l=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+N 1720 330 1740 330 {lab=vcas}
+C {devices/lab_pin.sym} 1720 330 0 0 {name=l72 sig_type=std_logic lab=vcas}
+N 1780 330 1800 330 {lab=vss}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1780 400 3 0 {name=l74 sig_type=std_logic lab=fbx}
+T {cascode, the fixed biases
+do not follow vdd} 1810 260 0 0 0.25 0.25 {}

@@ -59,7 +59,8 @@ XMO2C it2 pcs q2 vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ; cascode
 XMO3 q3 sum vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=6 ; it3, three unit tails
 XMO3C it3 pcs q3 vdd sg13_lv_pmos w=4u l=1u ng=1 m=3 ; cascode
 * fixed bias currents, 0.65 uA each, free of the code
-XMFB fbias iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; nine reference units
+XMFB fbx iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; nine reference units
+XMFBC fbias vcas fbx vss sg13_lv_nmos w=2u l=1u ng=1 m=9 ; cascode, so the fixed biases do not follow vdd through this drain
 XMFP fbias fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 ; PMOS master
 XMF1 ib1 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; input stage, 0.65 uA
 XMF2 ib2 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; second stage

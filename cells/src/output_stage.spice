@@ -15,7 +15,7 @@ XMPO p p vdd vdd sg13_lv_pmos w=7.6u l=1u ng=1 m=2 ; diode, wide and short so p 
 XMPK k p vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=6 ; gain 3.16, so the stage gives 9.5 times 27 kOhm
 XMPKC out vcp k vdd sg13_lv_pmos w=20u l=1u ng=1 m=1 ; cascode, out swings 0.1 to 0.55 V, keeps the gain flat
 * load
-XRL out vss vss rppd w=1u l=103u b=0 m=1 ; 27 kOhm
+XRL out vss vss rppd w=1u l=115u b=0 m=1 ; 30 kOhm, 400 mV at the 500 fC peak
 XCL out vss cap_cmim w=20u l=20u m=1 ; 0.6 pF, with the ADC's 1 pF the output pole is 44 ns and trims the third stage's wideband noise
 * estimated wiring
 CW1 p vss capa value=10f m=1 ; PMOS mirror gate line

@@ -18,7 +18,14 @@ XMT1 it1 it1 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=6
 Fstanding vdd inp Vib1 2.47
 Isignal vdd inp DC 0 AC 1
 
-Xdut inp z z forward it2 ib2 vdd 0 cdta_second
+Xdut inp z fb forward it2 ib2 vdd 0 cdta_second
+* feedback copy: closed for DC through 1 GH, grounded for AC through 1 F, so the
+* AC run sees the open loop; closed for the transient
+Vfb fb fbl 0
+Lfb fbl z 1G
+Cfb fbl 0 1
+Iinj 0 z DC 0 AC 0
+
 Vsense forward i2 0
 
 * next stage as load
@@ -35,19 +42,25 @@ Cw_it3 it3 0 15f
 .control
 set num_threads=1
 
-* tau = C/G from the -3 dB frequency of the forward copy's current gain
+* tau = C/G with the feedback copy open for AC: G from the feedback copy's
+* current against z, C from z's admittance, both at 10 kHz
 foreach code 16 0 31
   alterparam trimcode = $code
   reset
-  ac dec 50 1k 100meg
-  let gain = abs(i(vsense))
-  let corner_level = gain[0]/sqrt(2)
-  meas ac f3db when gain=corner_level fall=1
-  let tau = 1e6/(2*pi*f3db)
+  alter Isignal ac = 0
+  alter Iinj ac = 1
+  ac lin 3 10k 12k
+  let transconductance = -real(i(vfb)/v(z))
+  let capacitance = imag(1/v(z))/(2*pi*frequency)
+  let tau_vector = 1e6*capacitance/transconductance
+  let tau = tau_vector[0]
   set tau$code = "$&tau"
   if $code = 16
-    let dc_gain = gain[0]
+    let copy_ratio = real(i(vsense)/i(vfb))
+    let dc_gain = abs(copy_ratio[0])
     set dc_gain16 = "$&dc_gain"
+    let c_pf = capacitance[0]*1e12
+    set c_pf16 = "$&c_pf"
   end
   destroy all
 end
@@ -56,6 +69,9 @@ end
 * part left 2 us after the edge, which the next stages do not filter away
 alterparam trimcode = 16
 reset
+alter Iinj ac = 0
+alter lfb = 1n
+alter cfb = 1f
 tran 5n 40u 0 5n
 let forward = i(vsense)
 meas tran idle avg forward from=19u to=20u
@@ -83,6 +99,7 @@ let span_slow = 100*(tau0/tau16 - 1)
 let share = 100*late_na/1840
 echo "forward_idle_ua = $&idle_ua"
 echo "dc_gain = $dc_gain16"
+echo "z_capacitance_pf = $c_pf16"
 echo "tau_us = $&tau16"
 echo "tau_code0_us = $&tau0"
 echo "tau_code31_us = $&tau31"

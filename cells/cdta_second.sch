@@ -580,9 +580,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 800 330 0 0 {name=RS
-value=6.8k
+value=11k
 w=0.5u
-l=13u
+l=21u
 b=0
 m=1
 model=rppd
@@ -636,8 +636,8 @@ T {CB 100 fF: matches the ground
 capacitance of o, so a supply
 edge moves n1 and o alike} 800 -40 0 0 0.25 0.25 {}
 T {M1, M2 80/8: weak inversion} 660 130 0 0 0.25 0.25 {}
-T {RS 6.8 kOhm: gm Rs/2
-near 0.15} 820 310 0 0 0.25 0.25 {}
+T {RS 11 kOhm: gm Rs/2 near 0.25,
+keeps tau above 0.30 us} 820 310 0 0 0.25 0.25 {}
 T {MT1, MT2: half tails,
 MTD m=2: it is one unit tail} 660 520 0 0 0.25 0.25 {}
 

@@ -4,12 +4,12 @@
 * reference, 1 uA
 XMREF iref iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=7 ; seven units of 0.14 uA
 * trim units, I_trim = I_unit (4 + code)
-XMDF uf iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=4 ; fixed four units, w sets code 16 to 1.00 us
-XMD0 u0 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=1 ; bit 0, 1 units
-XMD1 u1 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=2 ; bit 1, 2 units
-XMD2 u2 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=4 ; bit 2, 4 units
-XMD3 u3 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=8 ; bit 3, 8 units
-XMD4 u4 iref vss vss sg13_lv_nmos w=2.12u l=8u ng=1 m=16 ; bit 4, 16 units
+XMDF uf iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=4 ; fixed four units, w sets code 16 to 1.00 us
+XMD0 u0 iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=1 ; bit 0, 1 units
+XMD1 u1 iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=2 ; bit 1, 2 units
+XMD2 u2 iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=4 ; bit 2, 4 units
+XMD3 u3 iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=8 ; bit 3, 8 units
+XMD4 u4 iref vss vss sg13_lv_nmos w=2.16u l=8u ng=1 m=16 ; bit 4, 16 units
 * unit cascodes, each carries its own bit's current, so every unit sees the same Vds at any code
 XMDFC sumc vcas uf vss sg13_lv_nmos w=2u l=1u ng=1 m=4 ; fixed units
 XMD0C d0 vcas u0 vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; bit 0

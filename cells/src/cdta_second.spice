@@ -34,7 +34,7 @@ XMT2 s2 it vss vss sg13_lv_nmos w=8u l=8u ng=1 m=1 ; half tail
 * degenerated pair, one unit
 XM1 n1 z s1 vss sg13_lv_nmos w=80u l=8u ng=8 m=1 ; weak inversion
 XM2 o pdf s2 vss sg13_lv_nmos w=80u l=8u ng=8 m=1 ; reference side, drain on o
-XRS s1 s2 vss rppd w=0.5u l=13u b=0 m=1 ; 6.8 kOhm, gm Rs/2 near 0.15
+XRS s1 s2 vss rppd w=0.5u l=21u b=0 m=1 ; 11 kOhm, gm Rs/2 near 0.25, keeps tau above 0.30 us
 * mirror load
 XM3 n1 n1 p3 vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; z-side branch
 XM4 o n1 p4 vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 ; copies it into o

@@ -20,7 +20,7 @@ production, and a mirror output stage with current gain drives an rppd load into
                          +-----^------+    +-----^------+        +-----^------+    +------^------+
                                | it1, ib1        | it2, ib2            | it3, ib3         | ibo
                          +-----+-----------------+---------------------+------------------+-------+
-   iref 1 uA ----------->|          bias_dac: I_trim = I_unit (8 + code), copied to every tail   |
+   iref 1 uA ----------->|          bias_dac: I_trim = I_unit (4 + code), copied to every tail   |
    trim[4:0] ----------->|          fixed currents for references, cascodes and the output     |
                          +-----------------------------------------------------------------------+
 ```

@@ -87,10 +87,10 @@ lifts ib for the NMOS cascodes} -1900 340 0 0 0.25 0.25 {}
 T {MB m=10: bias diode,
 77 nA a unit} -1900 540 0 0 0.25 0.25 {}
 T {MBPC: keeps the feed
-off the supply} -1440 360 0 0 0.25 0.25 {}
+off the supply} -1390 340 0 0 0.25 0.25 {}
 T {MBP m=12: 0.9 uA into the
 PMOS master, slews pmf
-at power-up} -1440 500 0 0 0.25 0.25 {}
+at power-up} -1390 540 0 0 0.25 0.25 {}
 
 N -1480 -630 -1480 -700 {}
 N -1480 -570 -1480 350 {}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} -780 -240 0 1 {name=l21 sig_type=std_logic lab=ksf}
 T {MPS: 0.45 uA, follows ib like
 the second stage's standing current} -1040 -660 0 0 0.25 0.25 {}
 T {MRS m=6, RRS 178 kOhm: replica
-of the sink, same 80 mV drop} -1040 -340 0 0 0.25 0.25 {}
+of the sink, same 80 mV drop} -1060 -40 0 0 0.25 0.25 {}
 T {RN 150 kOhm, CS1 and CS2 5 pF each:
 the corner sits well below the pulse band} -1020 -120 0 0 0.25 0.25 {}
 
@@ -656,7 +656,7 @@ edge moves n1 and o alike} 800 -40 0 0 0.25 0.25 {}
 T {M1, M2 240/8: three units
 in weak inversion} 660 130 0 0 0.25 0.25 {}
 T {RS 0.9 kOhm: lighter than a third
-of the one-unit value, keeps the span} 820 310 0 0 0.25 0.25 {}
+of the one-unit value, keeps the span} 840 230 0 0 0.25 0.25 {}
 T {MT1, MT2 m=3: half tails,
 MTD m=6: it is three unit tails} 660 520 0 0 0.25 0.25 {}
 
@@ -744,11 +744,11 @@ C {devices/lab_pin.sym} 1220 -240 0 0 {name=l65 sig_type=std_logic lab=oc}
 C {devices/lab_pin.sym} 1240 -150 0 0 {name=l66 sig_type=std_logic lab=o}
 T {RX 68 kOhm: the pull-down's drop sets the
 copy cascodes 0.13 V below o, so MO gains
-Vsd as o falls} 1340 60 0 0 0.25 0.25 {}
+Vsd as o falls} 1500 40 0 0 0.25 0.25 {}
 T {MIOC 2/2 m=24: gate on the reference,
-its source sits near rb} 1360 230 0 0 0.25 0.25 {}
+its source sits near rb} 1420 220 0 0 0.25 0.25 {}
 T {MIO m=26: 2.0 uA, the
-stage's standing current} 1360 390 0 0 0.25 0.25 {}
+stage's standing current} 1420 380 0 0 0.25 0.25 {}
 T {MO 4.5/3.5: o node diode
 at 2.0 uA} 1060 -520 0 0 0.25 0.25 {}
 T {MOC: matches the

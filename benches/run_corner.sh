@@ -29,7 +29,7 @@ cp "$models/.spiceinit" "$out/"
     echo ".option method=gear reltol=1e-4"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
-    for cell in bias_dac cdta_input cdta_second cdta_third output_stage; do
+    for cell in bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder; do
         echo ".include $root/build/netlist/$cell.spice"
     done
     echo ".include $root/spice/cocshaper.spice"

@@ -11,7 +11,7 @@ T {bias and replica level} -1960 -500 0 0 0.4 0.4 {}
 T {start-up timer} -1620 -500 0 0 0.4 0.4 {}
 T {start-up transconductor} -1180 -500 0 0 0.4 0.4 {}
 T {slow transconductor} -420 -500 0 0 0.4 0.4 {}
-T {C_bl and correction sink} 200 -500 0 0 0.4 0.4 {}
+T {C_bl and correction sink} 350 -500 0 0 0.4 0.4 {}
 T {XMPB, XMVB 1u/8u x4
 matched pair, sets vbl
 to 0.1 V with XRB} -2000 -220 0 0 0.2 0.2 {}
@@ -53,13 +53,13 @@ cascode mirrors, keep the
 nA diodes' Vds matched} -240 260 0 0 0.2 0.2 {}
 T {XMPE, XMPEC 4u/8u} -340 -300 0 0 0.2 0.2 {}
 T {XCBL1, XCBL2 115u/115u
-40 pF} 180 60 0 0 0.2 0.2 {}
+40 pF} 330 60 0 0 0.2 0.2 {}
 T {XMC 8u/2u
 degenerated, as quiet as a
-fixed sink of the same current} 680 -160 0 0 0.2 0.2 {}
+fixed sink of the same current} 830 -170 0 0 0.2 0.2 {}
 T {XRC 1u/285u
 75 kOhm, 0.19 V at the
-2.5 uA top of the range} 660 90 0 0 0.2 0.2 {}
+2.5 uA top of the range} 810 90 0 0 0.2 0.2 {}
 N -2000 -420 -1900 -420 {lab=vdd}
 N -1900 -420 -1860 -420 {lab=vdd}
 N -1860 -420 -1700 -420 {lab=vdd}
@@ -92,10 +92,10 @@ N -880 420 -400 420 {lab=vss}
 N -400 420 -260 420 {lab=vss}
 N -260 420 -60 420 {lab=vss}
 N -60 420 80 420 {lab=vss}
-N 80 420 240 420 {lab=vss}
-N 240 420 340 420 {lab=vss}
-N 340 420 440 420 {lab=vss}
-N 440 420 640 420 {lab=vss}
+N 80 420 390 420 {lab=vss}
+N 390 420 490 420 {lab=vss}
+N 490 420 590 420 {lab=vss}
+N 590 420 790 420 {lab=vss}
 N -1860 -370 -1860 -420 {lab=vdd}
 N -1860 -340 -1900 -340 {lab=vdd}
 N -1900 -340 -1900 -420 {lab=vdd}
@@ -257,25 +257,25 @@ N 120 -340 120 -420 {lab=vdd}
 N 80 -310 80 -100 {lab=hold}
 N 80 -100 80 30 {lab=hold}
 N 80 -100 160 -100 {lab=hold}
-N 160 -100 240 -100 {lab=hold}
-N 240 -100 340 -100 {lab=hold}
-N 340 -100 440 -100 {lab=hold}
-N 440 -100 600 -100 {lab=hold}
-N 240 -100 240 -30 {lab=hold}
-N 340 -100 340 -30 {lab=hold}
-N 440 -100 440 -30 {lab=hold}
-N 240 30 240 420 {lab=vss}
-N 340 30 340 420 {lab=vss}
-N 440 30 440 420 {lab=vss}
-N 640 -130 640 -200 {lab=corr}
-N 640 -200 760 -200 {lab=corr}
-N 640 -70 640 -50 {lab=sc}
-N 640 -50 640 -30 {lab=sc}
-N 640 -50 680 -50 {lab=sc}
-N 640 -100 680 -100 {lab=vss}
-N 640 30 640 420 {lab=vss}
+N 160 -100 390 -100 {lab=hold}
+N 390 -100 490 -100 {lab=hold}
+N 490 -100 590 -100 {lab=hold}
+N 590 -100 750 -100 {lab=hold}
+N 390 -100 390 -30 {lab=hold}
+N 490 -100 490 -30 {lab=hold}
+N 590 -100 590 -30 {lab=hold}
+N 390 30 390 420 {lab=vss}
+N 490 30 490 420 {lab=vss}
+N 590 30 590 420 {lab=vss}
+N 790 -130 790 -200 {lab=corr}
+N 790 -200 910 -200 {lab=corr}
+N 790 -70 790 -50 {lab=sc}
+N 790 -50 790 -30 {lab=sc}
+N 790 -50 830 -50 {lab=sc}
+N 790 -100 830 -100 {lab=vss}
+N 790 30 790 420 {lab=vss}
 C {devices/ipin.sym} -1980 300 0 0 {name=p1 lab=out}
-C {devices/opin.sym} 760 -200 0 0 {name=p2 lab=corr}
+C {devices/opin.sym} 910 -200 0 0 {name=p2 lab=corr}
 C {devices/ipin.sym} -1980 -260 0 0 {name=p3 lab=ibl}
 C {devices/iopin.sym} -2000 -420 0 1 {name=p4 lab=vdd}
 C {devices/iopin.sym} -2000 420 0 1 {name=p5 lab=vss}
@@ -598,25 +598,25 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -340 0 0 {name=l47 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 160 -100 0 1 {name=l48 sig_type=std_logic lab=hold}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=CBL1
+C {sg13g2_pr/cap_cmim.sym} 390 0 0 0 {name=CBL1
 w=115u
 l=115u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=CBL2
+C {sg13g2_pr/cap_cmim.sym} 490 0 0 0 {name=CBL2
 w=115u
 l=115u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-C {devices/capa.sym} 440 0 0 0 {name=CW1
+C {devices/capa.sym} 590 0 0 0 {name=CW1
 value=10f
 m=1
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MC
+C {sg13g2_pr/sg13_lv_nmos.sym} 770 -100 0 0 {name=MC
 w=8u
 l=2u
 ng=1
@@ -624,9 +624,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -100 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -50 0 1 {name=l50 sig_type=std_logic lab=sc}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RC
+C {devices/lab_pin.sym} 830 -100 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 830 -50 0 1 {name=l50 sig_type=std_logic lab=sc}
+C {sg13g2_pr/rppd.sym} 790 0 0 0 {name=RC
 w=1u
 l=285u
 b=0

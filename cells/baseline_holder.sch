@@ -18,9 +18,10 @@ to 0.1 V with XRB} -2000 -220 0 0 0.2 0.2 {}
 T {XRB1..4 1u/186.5u
 RL-wide segments,
 192 kOhm in all} -1900 0 0 0 0.2 0.2 {}
-T {XMTT 0.5u/20u, XCT 1.47 pF
+T {XMTT 0.5u/20u, XCT 2.94 pF
 vt ramps from the bias
-start, en falls 40 us later} -1480 -300 0 0 0.2 0.2 {}
+start, en falls about 91 us
+after the ramp starts} -1480 -300 0 0 0.2 0.2 {}
 T {XMINP 4u/0.5u, XMINN 0.3u/8u
 strong PMOS, en falls near
 vdd - |VTp|, which tracks
@@ -350,8 +351,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -1580 -340 0 0 {name=l6 sig_type=std_logic lab=ibl}
 C {sg13g2_pr/cap_cmim.sym} -1500 -100 0 0 {name=CT
-w=31.3u
-l=31.3u
+w=44.3u
+l=44.3u
 m=1
 model=cap_cmim
 spiceprefix=X

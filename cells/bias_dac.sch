@@ -514,3 +514,14 @@ C {devices/lab_pin.sym} 1800 330 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1780 400 3 0 {name=l74 sig_type=std_logic lab=fbx}
 T {cascode, the fixed biases
 do not follow vdd} 1810 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 40 0 0 {name=MSU w=0.5u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2580 130 2660 130 {lab=vcas}
+N 2660 70 2660 130 {lab=vcas}
+N 2660 10 2660 -10 {lab=vdd}
+C {devices/lab_pin.sym} 2660 -10 3 0 {name=l75 sig_type=std_logic lab=vdd}
+N 2660 40 2680 40 {lab=vdd}
+C {devices/lab_pin.sym} 2680 40 0 1 {name=l76 sig_type=std_logic lab=vdd}
+N 2620 40 2620 0 {lab=vss}
+C {devices/lab_pin.sym} 2620 0 3 0 {name=l77 sig_type=std_logic lab=vss}
+T {start-up, the cascoded
+master cannot rest at zero} 2690 60 0 0 0.25 0.25 {}

@@ -13,7 +13,7 @@ XRB4 rb3 vss vss rppd w=1u l=186.5u b=0 m=1 ; replica segment
 XMT tail ibl vdd vdd sg13_lv_pmos w=0.5u l=60u ng=1 m=1 ; 9 nA
 * start-up timer, en falls about 40 us after the bias starts
 XMTT vt ibl vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1 ; charges the timer capacitor
-XCT vt vss cap_cmim w=31.3u l=31.3u m=1 ; 1.47 pF
+XCT vt vss cap_cmim w=44.3u l=44.3u m=1 ; 2.94 pF, start-up mode ends about 91 us after the ramp starts, once the chain has settled at ss_cold
 XMINP en vt vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ; strong side, en falls near vdd - |VTp|, which tracks the timer's slope over corners
 XMINN en vt vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1 ; weak side
 XMENP enb en vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1 ; weak side, enb rises only once en is below the switches' threshold

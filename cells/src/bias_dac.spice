@@ -61,6 +61,7 @@ XMO3C it3 pcs q3 vdd sg13_lv_pmos w=4u l=1u ng=1 m=3 ; cascode
 * fixed bias currents, 0.65 uA each, free of the code
 XMFB fbx iref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=9 ; nine reference units
 XMFBC fbias vcas fbx vss sg13_lv_nmos w=2u l=1u ng=1 m=9 ; cascode, so the fixed biases do not follow vdd through this drain
+XMSU vcas vss vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 m=1 ; start-up, about 0.1 uA into the vcas stack so the cascoded master cannot rest at zero current
 XMFP fbias fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 ; PMOS master
 XMF1 ib1 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; input stage, 0.65 uA
 XMF2 ib2 fbias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 ; second stage

@@ -18,19 +18,19 @@ cascode bias current} -330 160 0 0 0.25 0.25 {}
 T {MPP 1.3u/8u
 wide enough that MCP keeps
 its Vds at ss_cold} -620 -300 0 0 0.25 0.25 {}
-T {MIC 2u/1u
-stacked diode, lifts in by
-one Vgs for the holder's
-degenerated sink, short for
-a small load on in} -200 -10 0 0 0.25 0.25 {}
-T {MI 1.5u/5.3u
-input diode, narrow enough
-that MN keeps 50 mV over
-saturation at ff_hot} -200 120 0 0 0.25 0.25 {}
-T {MNC 2u/1u x3
+T {MIC 8u/1u
+stacked diode in weak
+inversion, lifts in just
+enough for the holder's
+degenerated sink} -200 -10 0 0 0.25 0.25 {}
+T {MI 3u/5.3u
+input diode, wide enough
+that in stays low for the
+third stage's cascoded copy} -200 120 0 0 0.25 0.25 {}
+T {MNC 8u/1u x3
 at MIC's density, holds
 MN's Vds at MI's} 420 -10 0 0 0.25 0.25 {}
-T {MN 1.5u/5.3u x3
+T {MN 3u/5.3u x3
 gain 3} 420 120 0 0 0.25 0.25 {}
 T {MPO 7.6u/1u x2
 wide and short, so p leaves
@@ -169,7 +169,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 -100 0 1 {name=l1 sig_type=std_logic lab=vcp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=MIC
-w=2u
+w=8u
 l=1u
 ng=1
 m=1
@@ -177,7 +177,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 140 0 1 {name=MI
-w=1.5u
+w=3u
 l=5.3u
 ng=1
 m=1
@@ -185,7 +185,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC
-w=2u
+w=8u
 l=1u
 ng=1
 m=3
@@ -193,7 +193,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=MN
-w=1.5u
+w=3u
 l=5.3u
 ng=1
 m=3

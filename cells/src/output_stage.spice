@@ -6,10 +6,10 @@ XMB ibo ibo vss vss sg13_lv_nmos w=2u l=8u ng=1 m=1 ; bias diode
 XMCP vcp ibo vss vss sg13_lv_nmos w=2u l=8u ng=1 m=2 ; PMOS cascode bias current
 XMPP vcp vcp vdd vdd sg13_lv_pmos w=1.3u l=8u ng=1 m=1 ; PMOS cascode gate, wide enough that XMCP keeps its Vds at ss_cold
 * NMOS mirror, x3, with a stacked input diode
-XMI x x vss vss sg13_lv_nmos w=1.5u l=5.3u ng=1 m=1 ; input diode, narrow enough that MN keeps 50 mV over saturation at ff_hot
-XMIC in in x vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; stacked diode, lifts in by one Vgs for the holder's degenerated sink, short for a small load on in
-XMN n x vss vss sg13_lv_nmos w=1.5u l=5.3u ng=1 m=3 ; gain 3
-XMNC p in n vss sg13_lv_nmos w=2u l=1u ng=1 m=3 ; cascode at XMIC's density, holds MN's Vds at MI's
+XMI x x vss vss sg13_lv_nmos w=3u l=5.3u ng=1 m=1 ; input diode, wide enough that in stays low for the third stage's cascoded copy at the ss_cold peak
+XMIC in in x vss sg13_lv_nmos w=8u l=1u ng=1 m=1 ; stacked diode in weak inversion, lifts in just enough for the holder's degenerated sink
+XMN n x vss vss sg13_lv_nmos w=3u l=5.3u ng=1 m=3 ; gain 3
+XMNC p in n vss sg13_lv_nmos w=8u l=1u ng=1 m=3 ; cascode at XMIC's density, holds MN's Vds at MI's
 * PMOS mirror, x3.16 into the load
 XMPO p p vdd vdd sg13_lv_pmos w=7.6u l=1u ng=1 m=2 ; diode, wide and short so p leaves XMNC room at the ss_cold peak
 XMPK k p vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=6 ; gain 3.16, so the stage gives 9.5 times 27 kOhm

@@ -5,13 +5,8 @@ PYTHON ?= python3
 NETLIST_DIR := build/netlist
 
 SCHEMATICS := $(wildcard cells/*.sch)
-SOURCES := $(wildcard cells/src/*.spice)
 
-# drawn by hand in xschem; the generator must not overwrite them
-DRAWN := bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder
-GENERATED_SOURCES := $(filter-out $(DRAWN:%=cells/src/%.spice),$(SOURCES))
-
-.PHONY: netlists schematics test clean
+.PHONY: netlists test clean
 .DELETE_ON_ERROR:
 
 # at most 4 xschem runs at once, whatever -j says
@@ -19,11 +14,8 @@ netlists:
 	@mkdir -p $(NETLIST_DIR)
 	@printf '%s\n' $(SCHEMATICS) | xargs -r -n 1 -P 4 cells/netlist.sh -o $(NETLIST_DIR)
 
-$(NETLIST_DIR)/%.spice: cells/%.sch cells/src/%.spice cells/netlist.sh
+$(NETLIST_DIR)/%.spice: cells/%.sch cells/netlist.sh
 	cells/netlist.sh -o $(NETLIST_DIR) $<
-
-schematics:
-	$(PYTHON) cells/gen_schematics.py $(GENERATED_SOURCES)
 
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

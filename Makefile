@@ -65,7 +65,7 @@ check: netlists
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 # shortest bench of each block at the range crossings, outside CI
-CROSSING_BENCHES ?= loop pulse
+CROSSING_BENCHES ?= loop pulse startup integrator_second integrator_third
 .PHONY: crossings
 crossings: $(CELL_NETLISTS)
 	benches/crossings/run.sh $(CROSSING_BENCHES)

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the channel was checked twice, by working concrete cases through the
-requirements and the plan without simulation. The table keeps
-each finding that held, what was done about it, and the bench, row or test that covers it.
-Findings R1 to R10 come from the first review, S1 to S4 from the second. The status column
-gives the state after the last whole run recorded in the README (``make check`` on the
-schematic netlists at tt, ss_cold and ff_hot).
+The plan of the channel was checked three times, twice by working concrete cases through the
+requirements and the plan without simulation, and once by running the first cut on
+transistors. The tables keep each finding that held, what was done about it, and the bench,
+row or test that covers it. Findings R1 to R10 come from the first review, S1 to S4 from the
+second, F1 to F8 and B1 to B4 from the third. The status column gives the state after the last
+whole run recorded in the README (``make check`` on the schematic netlists at tt, ss_cold and
+ff_hot).
 
 First review
 ------------
@@ -34,7 +35,7 @@ First review
      - With g Rs = 1 and N0 = 0 the trim cannot reach -25 % of tau, and code 0 stops every gm.
      - serious
      - Weak-inversion pairs with g Rs about 0.45 and I_trim = I_unit (8 + code).
-     - ``trim`` at every corner, rows trim_peaking, trim_span_fast and trim_span_slow
+     - span on tau met at tt, span on the peaking time open (see F5)
      - open, see S4
    * - R3
      - A straight line through codes 8 and 24 picks a code up to 5.6 % off, because tau is
@@ -49,7 +50,7 @@ First review
      - serious
      - Forward copy x4 ahead of the third stage (``cdta_second`` XMFW has m=4), three units
        and 30 pF in the third stage.
-     - ``noise``, row dynamic_range
+     - met, 46.7 dB
      - met, 46.1 dB
    * - R5
      - ``pulse`` printed peak_mv for both charges, so the 400 mV peak would be judged by the
@@ -65,7 +66,7 @@ First review
      - moderate
      - ``loop`` prints input_pm_deg idle and with 20 uA. The cascode source is degenerated
        with 15.6 kOhm of rppd, which holds its gm near 1/R at high current.
-     - ``loop``, rows input_loop_margin and input_regulation
+     - met at every corner
      - met at tt and ff_hot, open at ss_cold
    * - R7
      - 10 MOhm across the reference moves every bias by 2.5 to 11 %.
@@ -78,14 +79,14 @@ First review
      - moderate
      - Linear split kept as the target. The first cut compresses in the copy mirrors, see
        the design notes.
-     - ``linearity``, row inl
+     - met, 0.42 to 0.51 %
      - open, 1.4 to 2.1 %
    * - R9
      - A 30-sample sigma is itself uncertain by about 13 %, so a 2.5 % target fails the
        3.333 % row often.
      - moderate
      - Target sigma 2.2 %.
-     - ``pulse``, row baseline_offset
+     - met, 0.65 %
      - open, 7.8 %
    * - R10
      - A 2.3 uA weak-inversion unit is 2 % low at 0.7 uA, under the first stage's 1 uA peak.
@@ -115,7 +116,7 @@ Second review
      - The pair's branches are subtracted first in a cascoded mirror, and only the
        difference, on a standing current of about 0.16 uA, is copied (XMO, XMFB, XMFW). The
        copy error is then the copy devices' gm times their Vt mismatch.
-     - ``pulse``, rows baseline_offset and baseline_level
+     - superseded by F1 (baseline holder), row met
      - fixed in structure, row still open
    * - S2
      - baseline_offset judges sigma only, so a systematic baseline error of 12 % passes.
@@ -123,7 +124,7 @@ Second review
      - ``pulse`` prints level_pct as the baseline's distance from 150 mV over the 500 fC peak.
        Row baseline_level holds mean and 3 sigma inside 10 % over 30 samples, and row
        baseline_level_corners holds the systematic part inside 3.333 % at every corner.
-     - ``pulse``, rows baseline_level and baseline_level_corners
+     - rows met
      - rows added, open
    * - S3
      - A folded input differencer would need a fold current above 20 uA whose mismatch alone
@@ -132,7 +133,7 @@ Second review
      - No fold. The detector current leaves the integrator node z1 through the regulated
        cascode directly, and the cascode's 0.86 uA standing current is returned by a matched
        PMOS source on z1.
-     - ``pulse`` and ``loop`` at ss_cold
+     - fixed, regulation held at every corner (F4)
      - fixed, headroom still tight
    * - S4
      - The DAC reaches only about -24 % of tau at code 31, and no bench measured the span.
@@ -140,5 +141,109 @@ Second review
      - ``trim`` prints the peaking time at codes 0, 16 and 31 and the span both ways, judged
        by trim_span_fast and trim_span_slow. The first cut reaches -15 %, because about a
        fifth of the peaking time is parasitic delay that the code does not scale.
-     - ``trim``, rows trim_span_fast and trim_span_slow
+     - open on the peaking time, met on tau (F5)
      - open
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut was run outside its own benches on its netlists (F1 to F8), and the revised
+plan was worked by hand (B1 to B4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - F1
+     - Baseline sigma under mismatch is 7.8 % of the 500 fC peak against 3.333 %. The chain's
+       DC transresistance from the first stage to ``out`` is about 1 MOhm, so every nA of copy
+       or source mismatch is a mV at ``out``.
+     - serious
+     - A slow baseline holder around the output stage removes every static offset at ``out``.
+     - ``pulse`` (baseline_offset, baseline_level, baseline_level_corners), ``loop``
+       (baseline_loop_margin), ``startup``
+     - met: sigma 0.65 %, 3 sigma 2.1 %, -1.2 to +0.2 % at the corners, holder margin 89 deg
+   * - F2
+     - A 20 mV supply step at idle moves ``out`` by 93 to 110 mV, because each pair's
+       reference followed vdd and z followed the reference.
+     - serious
+     - Every z rests at a reference referred to vss, and sources into z are cascoded.
+     - ``supply`` (own row supply_step, every corner)
+     - met, 0.76 to 0.91 %
+   * - F3
+     - 500 fC peaks at 355 mV against 5 x 80.1 mV, and the INL is 1.7 to 2.1 %, because the
+       copy nodes stood at 0.16 uA and carried seven times that at the peak.
+     - serious
+     - Copy nodes stand at 1.5 times their stage's peak, copies are cascoded to matched drain
+       voltages, and each standing current is sunk at the next stage's input.
+     - ``linearity`` (inl), ``pulse`` (peak500_mv), ``make compression``
+     - met: INL 0.42 to 0.51 %, 405 mV at 500 fC at tt
+   * - F4
+     - At ss_cold the input loop has no gain with 20 uA, because the 15.6 kOhm cascode
+       degeneration drops 0.31 V.
+     - moderate
+     - Compensation that takes no headroom from the input stack.
+     - ``loop`` (input_loop_margin, input_regulation)
+     - met: 50 deg worst (ss_cold, 20 uA), regulating at every corner
+   * - F5
+     - Code 31 moves the peaking time by -16 % against 25 % of tau, because about 0.2 us of
+       the peaking time is copy-pole and output-pole delay.
+     - moderate
+     - The span is judged on tau from a block bench, and on the peaking time.
+     - ``integrator_second``, ``integrator_third`` (tau span rows), ``trim`` (span rows)
+     - tau span met at tt (-25.3 and -26.6 %), peaking-time span open (-18.4 %)
+   * - F6
+     - The leaf schematics were typed out by a script as a grid of symbols and labels.
+     - serious
+     - Every leaf cell is drawn in xschem and netlisted from the drawing.
+     - ``make netlists``
+     - fixed: six cells drawn and netlisted by xschem, device lists removed
+   * - F7
+     - The dynamic range was 46.09 dB against 46 dB, with no room for the holder.
+     - moderate
+     - Target 47 dB, holder and standing currents budgeted under 0.4 mV together.
+     - ``noise`` (dynamic_range)
+     - met at 46.7 dB, short of the 47 dB target
+   * - F8
+     - Matched devices of w = 0.25 um with m = 9 share one width draw, which triples their
+       simulated mismatch.
+     - moderate
+     - Matched devices are at least 1 um wide.
+     - ``pulse`` under 30 samples
+     - fixed, baseline sigma 0.65 %
+   * - B1
+     - From a supply ramp the holder's capacitor starts at one end of its range, and a holder
+       crossing at 1 kHz needs about 1 ms to settle.
+     - serious
+     - The holder comes out of a ramp on its own and quickly.
+     - ``startup`` (startup_peak, own row startup_baseline)
+     - met: baseline within 0.3 %, peak 75 to 89 mV
+   * - B2
+     - With gm Rs/2 = 0.5 and N0 = 8, code 31 reaches only -24 to -26 % of tau.
+     - serious
+     - Lighter degeneration.
+     - ``integrator_second``, ``integrator_third``, ``trim``, ``drift``
+     - met at tt (-25.3 and -26.6 % of tau)
+   * - B3
+     - Read against the V_bl node, level_pct sees only the holder's offset.
+     - serious
+     - level_pct is read against the fixed design level, and the V_bl mirror is sized for
+       matching.
+     - ``pulse`` (baseline rows)
+     - fixed: level_pct against 100 mV, vbl_mv printed apart
+   * - B4
+     - Copies standing at 1.5 times their peak would push 6.6 uA into the third stage, whose
+       noise and power the holder would then carry.
+     - moderate
+     - Standing currents are sunk at the second and third stages' inputs. At the output stage
+       the holder's own sink, degenerated by 75 kOhm, takes the third stage's excess (about
+       1.6 uA); it is as quiet as a fixed sink of that current, and a fixed sink beside it
+       would have left too little for the holder at ss_cold under mismatch.
+     - ``power``, ``noise``, ``pulse``
+     - fixed: 1.2 and 0.8 uA sinks at the stage inputs, 110 uW at tt

@@ -1,0 +1,296 @@
+# cdta_second: NMOS row below a routing channel, PMOS, resistors and MIM units above it.
+# Every terminal is brought to a horizontal Metal3 track of its net in the channel,
+# on Metal4 from the NMOS row and on Metal2 from the row above.
+drc off
+snap internal
+load cdta_second
+
+# channel tracks, one a net
+set nets {vss vdd ib nb inp ksf ks psk pm vcr rs rsd z pbc pmf pr pd rb it s1 s2 n1 o pdf p3 p4 io oc pp po pf fb pw out}
+set pitch 0.7
+set i 0
+foreach net $nets {
+    set track($net) [expr {1.0 + $i * $pitch}]
+    set span($net) {}
+    incr i
+}
+set channel_top [expr {1.0 + $i * $pitch + 0.7}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {gen name params x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    set b [box values]
+    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move ${dx}um ${dy}um
+}
+
+# drop a terminal at (x, y) on Metal3 to its net's track
+proc drop {net x y} {
+    global track span
+    set t $track($net)
+    if {$y < $t} {
+        via via3 $x $y
+        rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$t + 0.15}]
+        via via3 $x $t
+    } else {
+        via via2 $x $y
+        rect metal2 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        via via2 $x $t
+    }
+    lappend span($net) $x
+}
+
+# one MOS: fingers of width w, D and S stripes joined on Metal3 bars, gate bar on top;
+# the bars reach a drop zone on the right; returns the next free x
+proc mos {type name nf w l x0 ybase gate drain source} {
+    global row
+    set p [sg13g2::sg13_lv_${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    set fp [expr {$l + 0.38}]
+    set half [expr {$nf * $fp / 2.0 + 0.3}]
+    set cx [expr {$x0 + $half + 0.4}]
+    set cy [expr {$ybase + $w / 2.0}]
+    place sg13_lv_${type} $name $p $cx $cy
+    set yg [expr {$cy + $w / 2.0 + 0.22}]
+    set yd [expr {$cy + $w / 4.0}]
+    set ys [expr {$cy - $w / 4.0}]
+    set left [expr {$cx - $nf * $fp / 2.0 - 0.15}]
+    set zone [expr {$cx + $half + 0.6}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $fp}]
+        via via2 $xs [expr {$i % 2 ? $ys : $yd}]
+        if {$i < $nf} { via via2 [expr {$xs + $fp / 2.0}] $yg }
+    }
+    set k 0
+    foreach net [list $gate $drain $source] y [list $yg $yd $ys] {
+        set xd [expr {$zone + $k * 0.6}]
+        rect metal3 $left [expr {$y - 0.15}] [expr {$xd + 0.15}] [expr {$y + 0.15}]
+        drop $net $xd $y
+        incr k
+    }
+    return [expr {$zone + 3 * 0.6 + 0.6}]
+}
+
+# one resistor as n straight rppd segments in series, starting at the bottom left;
+# returns the next free x
+proc resistor {name n l x0 ybase net1 net2} {
+    set p [sg13g2::rppd_defaults]
+    dict set p w 0.5
+    dict set p l $l
+    dict set p bar 0
+    set cy [expr {$ybase + $l / 2.0 + 1.1}]
+    set yt [expr {$cy + $l / 2.0 + 0.24}]
+    set yb [expr {$cy - $l / 2.0 - 0.24}]
+    set x [expr {$x0 + 1.5}]
+    for {set i 0} {$i < $n} {incr i} {
+        set xs [expr {$x + $i * 2.2}]
+        place rppd ${name}_$i $p $xs $cy
+        foreach y [list $yt $yb] {
+            via via1 $xs $y
+            rect metal2 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+            via via2 $xs $y
+            rect metal3 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+        }
+        if {$i > 0} {
+            set y [expr {$i % 2 ? $yt : $yb}]
+            rect metal3 [expr {$xs - 2.2}] [expr {$y - 0.15}] $xs [expr {$y + 0.15}]
+        }
+    }
+    rect metal3 [expr {$x0 + 0.45}] [expr {$yb - 0.15}] $x [expr {$yb + 0.15}]
+    drop $net1 [expr {$x0 + 0.6}] $yb
+    set xe [expr {$x + ($n - 1) * 2.2}]
+    set ye [expr {$n % 2 ? $yt : $yb}]
+    rect metal3 $xe [expr {$ye - 0.15}] [expr {$xe + 1.65}] [expr {$ye + 0.15}]
+    drop $net2 [expr {$xe + 1.5}] $ye
+    return [expr {$xe + 2.4}]
+}
+
+# one MIM unit of 28.85 um, plates brought down to Metal3 below it
+proc mim {name x y top bottom} {
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w 28.85
+    dict set p l 28.85
+    place cap_cmim $name $p $x $y
+    set yp [expr {$y - 15.025 - 1.2}]
+    rect metal6 [expr {$x - 0.82}] [expr {$yp - 0.82}] [expr {$x + 0.82}] [expr {$y - 13.0}]
+    via via5 $x $yp 0.31
+    rect metal5 [expr {$x - 0.35}] [expr {$yp - 0.35}] [expr {$x + 0.35}] [expr {$yp + 0.35}]
+    set xb [expr {$x - 10.0}]
+    rect metal5 [expr {$xb - 0.35}] [expr {$yp - 0.35}] [expr {$xb + 0.35}] [expr {$y - 14.0}]
+    foreach xv [list $x $xb] net [list $top $bottom] {
+        via via4 $xv $yp
+        rect metal4 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+        via via3 $xv $yp
+        rect metal3 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+        drop $net $xv $yp
+    }
+}
+
+# NMOS row, pair and tails in the middle
+set nbase -14.0
+set x 0.0
+set x [mos nmos MBC 1 2 8 $x $nbase ib ib nb]
+set x [mos nmos MB 10 2 8 $x $nbase nb nb vss]
+set x [mos nmos MSK 16 2 8 $x $nbase ksf inp ks]
+set x [mos nmos MRS 6 2 8 $x $nbase rs rs rsd]
+set x [mos nmos MDI 1 1.5 8 $x $nbase inp inp vss]
+set x [mos nmos MDC 1 1.5 8 $x $nbase inp z vss]
+set x [mos nmos MBP 12 2 8 $x $nbase nb pbc vss]
+set x [mos nmos MBPC 4 2 2 $x $nbase ib pm pbc]
+set x [mos nmos MRD 5 10 8 $x $nbase pd pd rb]
+set x [mos nmos MTD_0 1 8 8 $x $nbase it it vss]
+set x [mos nmos MT1 1 8 8 $x $nbase it s1 vss]
+set x [mos nmos MT2 1 8 8 $x $nbase it s2 vss]
+set x [mos nmos MTD_1 1 8 8 $x $nbase it it vss]
+foreach unit {A B B A A B B A} index {0 1 2 3 4 5 6 7} {
+    if {$unit eq "A"} {
+        set x [mos nmos M1_$index 2 10 8 $x $nbase z n1 s1]
+    } else {
+        set x [mos nmos M2_$index 2 10 8 $x $nbase pdf o s2]
+    }
+}
+set x [mos nmos MIO 9 2 8 $x $nbase nb io vss]
+set x [mos nmos MIOC 8 2 2 $x $nbase pd oc io]
+set x [mos nmos MCP 8 2 8 $x $nbase nb vcr vss]
+set nright $x
+
+# substrate tie along the NMOS row
+rect psd 0 -2.2 $nright -1.4
+rect psc 0.2 -2.0 [expr {$nright - 0.2}] -1.6
+rect metal1 -1.0 -2.2 [expr {$nright + 1.0}] -1.4
+foreach xt [list -0.6 [expr {$nright + 0.6}]] {
+    via via1 $xt -1.8
+    rect metal2 [expr {$xt - 0.15}] -1.95 [expr {$xt + 0.15}] -1.65
+    via via2 $xt -1.8
+    rect metal3 [expr {$xt - 0.15}] -1.95 [expr {$xt + 0.15}] -1.65
+    drop vss $xt -1.8
+}
+
+# PMOS row, copy mirror interdigitated between dummies
+set pbase [expr {$channel_top + 3.0}]
+set x 0.0
+set x [mos pmos MPS 2 2 8 $x $pbase pm psk vdd]
+set x [mos pmos MPSC 1 4 1 $x $pbase vcr rs psk]
+set x [mos pmos MPM 4 2 8 $x $pbase pm pm vdd]
+set x [mos pmos MPR 4 2 8 $x $pbase pmf pr vdd]
+set x [mos pmos MPRC 1 4 1 $x $pbase vcr pd pr]
+set x [mos pmos M3 1 4 2 $x $pbase n1 n1 p3]
+set x [mos pmos M4 1 4 2 $x $pbase n1 o p4]
+set x [mos pmos MPP 1 4 0.5 $x $pbase vcr vcr pp]
+set x [mos pmos MDUMMY_0 1 1.5 3.5 $x $pbase vdd vdd vdd]
+set x [mos pmos MFW_0 1 1.5 3.5 $x $pbase o pw vdd]
+set x [mos pmos MFW_1 1 1.5 3.5 $x $pbase o pw vdd]
+set x [mos pmos MO 1 1.5 3.5 $x $pbase o po vdd]
+set x [mos pmos MFB 1 1.5 3.5 $x $pbase o pf vdd]
+set x [mos pmos MFW_2 1 1.5 3.5 $x $pbase o pw vdd]
+set x [mos pmos MFW_3 1 1.5 3.5 $x $pbase o pw vdd]
+set x [mos pmos MDUMMY_1 1 1.5 3.5 $x $pbase vdd vdd vdd]
+set x [mos pmos MOC 1 4 0.5 $x $pbase oc o po]
+set x [mos pmos MFBC 1 4 0.5 $x $pbase oc fb pf]
+set x [mos pmos MFWC 4 4 0.5 $x $pbase oc out pw]
+set pright $x
+
+# well and its tie, substrate tie above
+rect nwell -0.5 [expr {$pbase - 2.4}] [expr {$pright + 0.5}] [expr {$pbase + 5.4}]
+rect nsd 0 [expr {$pbase - 1.8}] $pright [expr {$pbase - 1.0}]
+rect nsc 0.2 [expr {$pbase - 1.6}] [expr {$pright - 0.2}] [expr {$pbase - 1.2}]
+rect metal1 -1.0 [expr {$pbase - 1.8}] [expr {$pright + 0.4}] [expr {$pbase - 1.0}]
+foreach xt [list -0.6 [expr {$pright + 0.1}]] {
+    set yt [expr {$pbase - 1.4}]
+    via via1 $xt $yt
+    rect metal2 [expr {$xt - 0.15}] [expr {$track(vdd) - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+    via via2 $xt $track(vdd)
+    lappend span(vdd) $xt
+}
+rect psd 0 [expr {$pbase + 6.4}] $pright [expr {$pbase + 7.2}]
+rect psc 0.2 [expr {$pbase + 6.6}] [expr {$pright - 0.2}] [expr {$pbase + 7.0}]
+rect metal1 0 [expr {$pbase + 6.4}] $pright [expr {$pbase + 7.2}]
+
+# resistors, 60 um segments at most
+set rbase [expr {$channel_top + 2.0}]
+set x [expr {$pright + 1.0}]
+set x [resistor RSK 2 68 $x $rbase ks vss]
+set x [resistor RRS 6 57 $x $rbase rsd vss]
+set x [resistor RN 6 48.67 $x $rbase rs ksf]
+set x [resistor RPM 16 60.81 $x $rbase pm pmf]
+set x [resistor RB 10 52 $x $rbase rb vss]
+set x [resistor RS 1 13 $x $rbase s1 s2]
+set x [resistor R3 2 60 $x $rbase vdd p3]
+set x [resistor R4 2 60 $x $rbase vdd p4]
+set x [resistor RX 6 62.5 $x $rbase o oc]
+set x [resistor RP 16 56.25 $x $rbase vdd pp]
+set x [resistor RF 8 60.87 $x $rbase pd pdf]
+set rright $x
+
+# MIM units, two rows; z in the middle, filters at the sides
+set cx [expr {$rright + 16.0}]
+set y1 [expr {$channel_top + 19.0}]
+set y2 [expr {$y1 + 36.0}]
+set lower {pmf pmf ksf ksf ksf ksf z z z z pdf pdf pdf pdf n1}
+set upper {pmf pmf ksf ksf ksf ksf z z z z pdf pdf pdf pdf}
+set i 0
+foreach net $lower {
+    if {$net ne "n1"} {
+        mim C_$i [expr {$cx + $i * 31.0}] $y1 $net [expr {$net eq "pmf" ? "vdd" : "vss"}]
+    }
+    incr i
+}
+set i 0
+foreach net $upper {
+    mim CU_$i [expr {$cx + $i * 31.0 + 5.0}] $y2 $net [expr {$net eq "pmf" ? "vdd" : "vss"}]
+    incr i
+}
+
+# mirror balance capacitor, 8.2 um
+set p [sg13g2::cap_cmim_defaults]
+dict set p w 8.2
+dict set p l 8.2
+set xb [expr {$cx + 14 * 31.0}]
+set yb [expr {$y1 - 5.0}]
+place cap_cmim CB $p $xb $yb
+set yp [expr {$yb - 4.7 - 1.2}]
+rect metal6 [expr {$xb - 0.82}] [expr {$yp - 0.82}] [expr {$xb + 0.82}] [expr {$yb - 3.0}]
+via via5 $xb $yp 0.31
+rect metal5 [expr {$xb - 0.35}] [expr {$yp - 0.35}] [expr {$xb + 0.35}] [expr {$yp + 0.35}]
+set xq [expr {$xb - 3.0}]
+rect metal5 [expr {$xq - 0.35}] [expr {$yp - 0.35}] [expr {$xq + 0.35}] [expr {$yb - 4.0}]
+foreach xv [list $xb $xq] net {n1 vss} {
+    via via4 $xv $yp
+    rect metal4 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+    via via3 $xv $yp
+    rect metal3 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+    drop $net $xv $yp
+}
+
+# tracks and port labels
+foreach net $nets {
+    if {[llength $span($net)] == 0} continue
+    set xs [lsort -real $span($net)]
+    set t $track($net)
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$t - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$t + 0.15}]
+}
+foreach port {inp z fb out it ib vdd vss} {
+    set xs [lsort -real $span($port)]
+    set x [lindex $xs 0]
+    set t $track($port)
+    box values [expr {$x - 0.15}]um [expr {$t - 0.15}]um [expr {$x + 0.15}]um [expr {$t + 0.15}]um
+    label $port FreeSans 0.3 0 0 0 c metal3
+    port make
+}
+
+save cdta_second
+gds write ../cdta_second.gds
+quit -noprompt

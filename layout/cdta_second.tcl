@@ -25,6 +25,10 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc place {gen name params x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params
@@ -73,6 +77,13 @@ proc mos {type name nf w l x0 ybase gate drain source} {
         set xs [expr {$cx + ($i - $nf / 2.0) * $fp}]
         via via2 $xs [expr {$i % 2 ? $ys : $yd}]
         if {$i < $nf} { via via2 [expr {$xs + $fp / 2.0}] $yg }
+        # short gates get their Metal2 bars lengthened to the minimum area
+        if {$i < $nf && $l < 1.0} {
+            set xg [expr {$xs + $fp / 2.0}]
+            set hw [expr {$l / 2.0 - 0.11}]
+            rect metal2 [expr {$xg - $hw}] [expr {$cy + $w / 2.0 + 0.075}] [expr {$xg + $hw}] [expr {$cy + $w / 2.0 + 0.675}]
+            rect metal2 [expr {$xg - $hw}] [expr {$cy - $w / 2.0 - 0.675}] [expr {$xg + $hw}] [expr {$cy - $w / 2.0 - 0.075}]
+        }
     }
     set k 0
     foreach net [list $gate $drain $source] y [list $yg $yd $ys] {
@@ -100,9 +111,9 @@ proc resistor {name n l x0 ybase net1 net2} {
         place rppd ${name}_$i $p $xs $cy
         foreach y [list $yt $yb] {
             via via1 $xs $y
-            rect metal2 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+            pad metal2 $xs $y
             via via2 $xs $y
-            rect metal3 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+            pad metal3 $xs $y
         }
         if {$i > 0} {
             set y [expr {$i % 2 ? $yt : $yb}]
@@ -132,9 +143,9 @@ proc mim {name x y top bottom} {
     rect metal5 [expr {$xb - 0.35}] [expr {$yp - 0.35}] [expr {$xb + 0.35}] [expr {$y - 14.0}]
     foreach xv [list $x $xb] net [list $top $bottom] {
         via via4 $xv $yp
-        rect metal4 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+        pad metal4 $xv $yp
         via via3 $xv $yp
-        rect metal3 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+        pad metal3 $xv $yp
         drop $net $xv $yp
     }
 }
@@ -173,9 +184,9 @@ rect psc 0.2 -2.0 [expr {$nright - 0.2}] -1.6
 rect metal1 -1.0 -2.2 [expr {$nright + 1.0}] -1.4
 foreach xt [list -0.6 [expr {$nright + 0.6}]] {
     via via1 $xt -1.8
-    rect metal2 [expr {$xt - 0.15}] -1.95 [expr {$xt + 0.15}] -1.65
+    pad metal2 $xt -1.8
     via via2 $xt -1.8
-    rect metal3 [expr {$xt - 0.15}] -1.95 [expr {$xt + 0.15}] -1.65
+    pad metal3 $xt -1.8
     drop vss $xt -1.8
 }
 
@@ -269,9 +280,9 @@ set xq [expr {$xb - 3.0}]
 rect metal5 [expr {$xq - 0.35}] [expr {$yp - 0.35}] [expr {$xq + 0.35}] [expr {$yb - 4.0}]
 foreach xv [list $xb $xq] net {n1 vss} {
     via via4 $xv $yp
-    rect metal4 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+    pad metal4 $xv $yp
     via via3 $xv $yp
-    rect metal3 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
+    pad metal3 $xv $yp
     drop $net $xv $yp
 }
 
@@ -280,7 +291,7 @@ foreach net $nets {
     if {[llength $span($net)] == 0} continue
     set xs [lsort -real $span($net)]
     set t $track($net)
-    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$t - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$t + 0.15}]
+    rect metal3 [expr {[lindex $xs 0] - 0.4}] [expr {$t - 0.15}] [expr {[lindex $xs end] + 0.4}] [expr {$t + 0.15}]
 }
 foreach port {inp z fb out it ib vdd vss} {
     set xs [lsort -real $span($port)]

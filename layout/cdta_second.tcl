@@ -162,6 +162,8 @@ set x [mos nmos MDC 1 1.5 8 $x $nbase inp z vss]
 set x [mos nmos MBP 12 2 8 $x $nbase nb pbc vss]
 set x [mos nmos MBPC 4 2 2 $x $nbase ib pm pbc]
 set x [mos nmos MRD 5 10 8 $x $nbase pd pd rb]
+set ring_left $x
+set x [expr {$x + 1.8}]
 set x [mos nmos MTD_0 1 8 8 $x $nbase it it vss]
 set x [mos nmos MT1 1 8 8 $x $nbase it s1 vss]
 set x [mos nmos MT2 1 8 8 $x $nbase it s2 vss]
@@ -173,6 +175,19 @@ foreach unit {A B B A A B B A} index {0 1 2 3 4 5 6 7} {
         set x [mos nmos M2_$index 2 10 8 $x $nbase pdf o s2]
     }
 }
+set ring_right [expr {$x + 0.4}]
+set x [expr {$ring_right + 1.0}]
+
+# guard ring around the tails and the pair, closed by the row's tie
+foreach {x1 y1 x2 y2} [list \
+        $ring_left [expr {$nbase - 1.6}] $ring_right [expr {$nbase - 0.8}] \
+        $ring_left [expr {$nbase - 1.6}] [expr {$ring_left + 0.8}] -1.4 \
+        [expr {$ring_right - 0.8}] [expr {$nbase - 1.6}] $ring_right -1.4] {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
 set x [mos nmos MIO 9 2 8 $x $nbase nb io vss]
 set x [mos nmos MIOC 8 2 2 $x $nbase pd oc io]
 set x [mos nmos MCP 8 2 8 $x $nbase nb vcr vss]

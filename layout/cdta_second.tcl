@@ -58,7 +58,6 @@ proc drop {net x y} {
 # one MOS: fingers of width w, D and S stripes joined on Metal3 bars, gate bar on top;
 # the bars reach a drop zone on the right; returns the next free x
 proc mos {type name nf w l x0 ybase gate drain source} {
-    global row
     set p [sg13g2::sg13_lv_${type}_defaults]
     dict set p w $w
     dict set p l $l

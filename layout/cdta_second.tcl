@@ -5,8 +5,8 @@ drc off
 snap internal
 load cdta_second
 
-# channel tracks, one a net
-set nets {vss vdd ib nb inp ksf ks psk pm vcr rs rsd z pbc pmf pr pd rb it s1 s2 n1 o pdf p3 p4 io oc pp po pf fb pw out}
+# channel tracks, one a net; vss lies between vdd and the rest
+set nets {vdd vss ib nb inp ksf ks psk pm vcr rs rsd z pbc pmf pr pd rb it s1 s2 n1 o pdf p3 p4 io oc pp po pf fb pw out}
 set pitch 0.7
 set i 0
 foreach net $nets {

@@ -95,6 +95,6 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/cdta_second.gds
 
 build/layout/cdta_second.gds: layout/cdta_second.tcl
-	rm -rf build/layout/cdta_second && mkdir -p build/layout/cdta_second
+	rm -rf $@ build/layout/cdta_second && mkdir -p build/layout/cdta_second
 	cd build/layout/cdta_second && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_second.tcl > magic.log 2>&1
 	$(PYTHON) layout/extblock.py $@

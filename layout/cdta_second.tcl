@@ -5,13 +5,24 @@ drc off
 snap internal
 load cdta_second
 
-# channel tracks, one a net; vss lies between vdd and the rest
-set nets {vdd vss ib nb inp ksf ks psk pm vcr rs rsd z pbc pmf pr pd rb it s1 s2 n1 o pdf p3 p4 io oc pp po pf fb pw out}
+# channel tracks, one a net: nets held from vss below vdd, PMOS gates above it,
+# each group's quiet nets between shields of its own rail
+set nets {vss ib shield nb shield pdf shield pd shield z shield ksf it s1 s2 io inp ks rsd rs rb pbc fb out
+    vdd o vshield n1 vshield oc vshield vcr vshield pm vshield pmf pr psk pp p3 p4 po pf pw}
 set pitch 0.7
 set i 0
+set shields {}
+set vshields {}
 foreach net $nets {
-    set track($net) [expr {1.0 + $i * $pitch}]
-    set span($net) {}
+    set y [expr {1.0 + $i * $pitch}]
+    if {$net eq "shield"} {
+        lappend shields $y
+    } elseif {$net eq "vshield"} {
+        lappend vshields $y
+    } else {
+        set track($net) $y
+        set span($net) {}
+    }
     incr i
 }
 set channel_top [expr {1.0 + $i * $pitch + 0.7}]
@@ -261,7 +272,7 @@ set x [resistor RF 8 60.87 $x $rbase pd pdf]
 set rright $x
 
 # MIM units, two rows; z in the middle, filters at the sides
-set cx [expr {$rright + 16.0}]
+set cx [expr {$rright + 28.0}]
 set y1 [expr {$channel_top + 19.0}]
 set y2 [expr {$y1 + 36.0}]
 set lower {pmf pmf ksf ksf ksf ksf z z z z pdf pdf pdf pdf n1}
@@ -279,11 +290,11 @@ foreach net $upper {
     incr i
 }
 
-# mirror balance capacitor, 8.2 um
+# mirror balance capacitor, 8.2 um, at the near end to keep the n1 track short
 set p [sg13g2::cap_cmim_defaults]
 dict set p w 8.2
 dict set p l 8.2
-set xb [expr {$cx + 14 * 31.0}]
+set xb [expr {$rright + 6.0}]
 set yb [expr {$y1 - 5.0}]
 place cap_cmim CB $p $xb $yb
 set yp [expr {$yb - 4.7 - 1.2}]
@@ -301,12 +312,31 @@ foreach xv [list $xb $xq] net {n1 vss} {
 }
 
 # tracks and port labels
-foreach net $nets {
+foreach net [array names span] {
     if {[llength $span($net)] == 0} continue
     set xs [lsort -real $span($net)]
     set t $track($net)
     rect metal3 [expr {[lindex $xs 0] - 0.4}] [expr {$t - 0.15}] [expr {[lindex $xs end] + 0.4}] [expr {$t + 0.15}]
 }
+set right 0
+foreach net [array names span] {
+    foreach x $span($net) { if {$x > $right} { set right $x } }
+}
+foreach y $shields {
+    rect metal3 -1.55 [expr {$y - 0.15}] [expr {$right + 0.4}] [expr {$y + 0.15}]
+    via via3 -1.4 $y
+}
+via via3 -1.4 $track(vss)
+rect metal3 -1.55 [expr {$track(vss) - 0.15}] 0 [expr {$track(vss) + 0.15}]
+rect metal4 -1.55 [expr {$track(vss) - 0.15}] -1.25 [expr {[lindex $shields end] + 0.15}]
+foreach y $vshields {
+    rect metal3 -2.15 [expr {$y - 0.15}] [expr {$right + 0.4}] [expr {$y + 0.15}]
+    via via3 -2.0 $y
+}
+via via3 -2.0 $track(vdd)
+rect metal3 -2.15 [expr {$track(vdd) - 0.15}] 0 [expr {$track(vdd) + 0.15}]
+rect metal4 -2.15 [expr {$track(vdd) - 0.15}] -1.85 [expr {[lindex $vshields end] + 0.15}]
+
 foreach port {inp z fb out it ib vdd vss} {
     set xs [lsort -real $span($port)]
     set x [lindex $xs 0]

@@ -126,9 +126,9 @@ body=vss
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} -1300 -300 2 0 {name=CPM
-w=57.7u
-l=57.7u
-m=1
+w=28.85u
+l=28.85u
+m=4
 model=cap_cmim
 spiceprefix=X
 }
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} -1480 -600 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1540 -540 0 0 {name=l8 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} -1400 -200 0 0 {name=l9 sig_type=std_logic lab=pmf}
 T {MPM m=4: PMOS master} -1760 -640 0 0 0.25 0.25 {}
-T {RPM 500 kOhm, CPM 5 pF to vdd:
+T {RPM 500 kOhm, CPM 5 pF (four units) to vdd:
 filters the bias chain's noise
 ahead of the reference} -1390 -160 0 0 0.25 0.25 {}
 
@@ -253,16 +253,16 @@ body=vss
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} -900 -180 0 0 {name=CS1
-w=57.7u
-l=57.7u
-m=1
+w=28.85u
+l=28.85u
+m=4
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} -840 -180 0 0 {name=CS2
-w=57.7u
-l=57.7u
-m=1
+w=28.85u
+l=28.85u
+m=4
 model=cap_cmim
 spiceprefix=X
 }
@@ -277,7 +277,7 @@ T {MPS: 0.45 uA, follows ib like
 the second stage's standing current} -1040 -660 0 0 0.25 0.25 {}
 T {MRS m=6, RRS 178 kOhm: replica
 of the sink, same 80 mV drop} -1060 -40 0 0 0.25 0.25 {}
-T {RN 150 kOhm, CS1 and CS2 5 pF each:
+T {RN 150 kOhm, CS1 and CS2 5 pF each (four units):
 the corner sits well below the pulse band} -1020 -120 0 0 0.25 0.25 {}
 
 N -700 200 -620 200 {}
@@ -357,35 +357,35 @@ N 80 230 80 700 {}
 N 160 230 160 700 {}
 N 240 230 240 700 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1
-w=70.7u
-l=70.7u
-m=1
+w=28.9u
+l=28.9u
+m=6
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 80 200 0 0 {name=C2
-w=70.7u
-l=70.7u
-m=1
+w=28.9u
+l=28.9u
+m=6
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 160 200 0 0 {name=C3
-w=70.7u
-l=70.7u
-m=1
+w=28.9u
+l=28.9u
+m=6
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 240 200 0 0 {name=C4
-w=70.7u
-l=70.7u
-m=1
+w=28.9u
+l=28.9u
+m=6
 model=cap_cmim
 spiceprefix=X
 }
-T {C1 to C4 7.5 pF each:
-the integrator's 30 pF} 300 160 0 0 0.25 0.25 {}
+T {C1 to C4 7.5 pF each, six 28.9 um
+units: the integrator's 30 pF} 300 160 0 0 0.25 0.25 {}
 
 N -80 -630 -80 -700 {}
 N -80 -570 -80 -510 {}
@@ -442,10 +442,6 @@ model=rppd
 body=vss
 spiceprefix=X
 }
-C {devices/capa.sym} 20 -370 0 0 {name=CW3
-value=10f
-m=1
-}
 C {sg13g2_pr/rppd.sym} 100 -330 0 0 {name=RF
 value=250k
 w=0.5u
@@ -457,16 +453,16 @@ body=vss
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 200 -180 0 0 {name=CF1
-w=57.7u
-l=57.7u
-m=1
+w=28.85u
+l=28.85u
+m=4
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 280 -180 0 0 {name=CF2
-w=57.7u
-l=57.7u
-m=1
+w=28.85u
+l=28.85u
+m=4
 model=cap_cmim
 spiceprefix=X
 }
@@ -478,7 +474,6 @@ C {devices/lab_pin.sym} -140 -440 0 0 {name=l31 sig_type=std_logic lab=vcr}
 C {devices/lab_pin.sym} -20 -540 0 1 {name=l32 sig_type=std_logic lab=pr}
 C {devices/lab_pin.sym} -20 -250 0 1 {name=l33 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -340 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l36 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -150 0 1 {name=l38 sig_type=std_logic lab=vss}
@@ -491,7 +486,7 @@ T {MRD 50/8: replica of a pair
 finger at its idle density} -340 -330 0 0 0.25 0.25 {}
 T {RB 270 kOhm: 0.24 V
 of tail headroom} -340 -230 0 0 0.25 0.25 {}
-T {RF 250 kOhm, CF1 and CF2 5 pF each: with the gate of M2
+T {RF 250 kOhm, CF1 and CF2 5 pF each (four units): with the gate of M2
 a corner near 40 kHz that settles within 40 us of power-up} 100 -130 0 0 0.25 0.25 {}
 
 N 620 -350 620 -700 {}
@@ -511,7 +506,6 @@ N 980 -170 980 170 {}
 N 620 -60 700 -60 {}
 N 700 -60 700 -30 {}
 N 700 -60 760 -60 {}
-N 760 -60 760 -30 {}
 N 620 230 620 390 {}
 N 980 230 980 390 {}
 N 620 300 800 300 {}
@@ -577,10 +571,6 @@ m=1
 model=cap_cmim
 spiceprefix=X
 }
-C {devices/capa.sym} 760 0 0 0 {name=CW2
-value=10f
-m=1
-}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1
 w=240u
 l=8u
@@ -636,7 +626,6 @@ C {devices/lab_pin.sym} 980 -200 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -260 0 1 {name=l42 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 940 -260 0 0 {name=l43 sig_type=std_logic lab=p4}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 30 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 -60 0 1 {name=l46 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l48 sig_type=std_logic lab=vss}
@@ -661,8 +650,6 @@ T {MT1, MT2 m=3: half tails,
 MTD m=6: it is three unit tails} 660 520 0 0 0.25 0.25 {}
 
 N 980 0 1300 0 {}
-N 1300 0 1400 0 {}
-N 1400 0 1400 30 {}
 N 1300 0 1300 70 {}
 N 1300 130 1300 230 {}
 N 1300 170 1360 170 {}
@@ -710,10 +697,6 @@ m=26
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/capa.sym} 1400 60 0 0 {name=CW1
-value=10f
-m=1
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -450 0 0 {name=MO
 w=4.5u
 l=3.5u
@@ -736,7 +719,6 @@ C {devices/lab_pin.sym} 1360 330 0 1 {name=l57 sig_type=std_logic lab=io}
 C {devices/lab_pin.sym} 1240 360 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1300 260 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1400 90 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -450 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -300 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1360 -360 0 1 {name=l64 sig_type=std_logic lab=po}

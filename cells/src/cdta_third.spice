@@ -13,8 +13,8 @@ XMPSC rs vcr psk vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ; cascode
 XMRS rs rs rsd vss sg13_lv_nmos w=2u l=8u ng=1 m=6 ; replica diode
 XRRS rsd vss vss rppd w=0.5u l=342u b=0 m=1 ; 178 kOhm, same drop as XRSK
 XRN rs ksf vss rppd w=0.5u l=292u b=0 m=1 ; 150 kOhm, keeps the bias chain's noise out of the sink
-XCS1 ksf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF each, the corner sits well below the pulse band
-XCS2 ksf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
+XCS1 ksf vss cap_cmim w=28.85u l=28.85u m=4 ; 5 pF each in four units, the corner sits well below the pulse band
+XCS2 ksf vss cap_cmim w=28.85u l=28.85u m=4 ; 5 pF
 XMDI inp inp vss vss sg13_lv_nmos w=2u l=8u ng=1 m=2 ; 2.0 uA, strong inversion puts inp high enough for the sink
 XMDC z inp vss vss sg13_lv_nmos w=2u l=8u ng=1 m=2 ; draws the input out of z
 * pair reference referred to vss
@@ -22,7 +22,7 @@ XMBP pbc nb vss vss sg13_lv_nmos w=2u l=8u ng=1 m=12 ; 0.9 uA into the PMOS mast
 XMBPC pm ib pbc vss sg13_lv_nmos w=2u l=2u ng=1 m=4 ; keeps the feed off the supply
 XMPM pm pm vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 ; PMOS master
 XRPM pm pmf vss rppd w=0.5u l=973u b=0 m=1 ; 500 kOhm, filters the bias chain's noise ahead of the reference
-XCPM pmf vdd cap_cmim w=57.7u l=57.7u m=1 ; 5 pF, to vdd because pmf is a PMOS gate
+XCPM pmf vdd cap_cmim w=28.85u l=28.85u m=4 ; 5 pF, to vdd because pmf is a PMOS gate
 XMPR pr pmf vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 ; reference current, 0.9 uA keeps pd stiff for a fast power-up
 XMPRC pd vcr pr vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ; cascode, pd does not follow vdd
 XMRD pd pd rb vss sg13_lv_nmos w=50u l=8u ng=1 m=1 ; replica of a pair finger at its idle density
@@ -57,16 +57,12 @@ XMFBC fb oc pf vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=1 ; cascode, z does not see 
 XMFW pw o vdd vdd sg13_lv_pmos w=4.5u l=3.5u ng=1 m=1 ; forward copy to the output stage
 XMFWC out oc pw vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=1 ; cascode
 * integrator capacitor, 30 pF
-XC1 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF each
-XC2 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
-XC3 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
-XC4 z vss cap_cmim w=70.7u l=70.7u m=1 ; 7.5 pF
+XC1 z vss cap_cmim w=28.9u l=28.9u m=6 ; 7.5 pF each, six units at the generator's 30 um limit
+XC2 z vss cap_cmim w=28.9u l=28.9u m=6 ; 7.5 pF
+XC3 z vss cap_cmim w=28.9u l=28.9u m=6 ; 7.5 pF
+XC4 z vss cap_cmim w=28.9u l=28.9u m=6 ; 7.5 pF
 * reference filter, the bias chain's noise would otherwise enter as input noise
 XRF pd pdf vss rppd w=0.5u l=487u b=0 m=1 ; 250 kOhm, with XCF1, XCF2 and the gate of XM2 a corner near 40 kHz that settles within 40 us of power-up
-XCF1 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF each
-XCF2 pdf vss cap_cmim w=57.7u l=57.7u m=1 ; 5 pF
-* estimated wiring
-CW1 o vss capa value=10f m=1 ; o node
-CW2 n1 vss capa value=10f m=1 ; mirror gate line
-CW3 pd vss capa value=10f m=1 ; reference line
+XCF1 pdf vss cap_cmim w=28.85u l=28.85u m=4 ; 5 pF each in four units
+XCF2 pdf vss cap_cmim w=28.85u l=28.85u m=4 ; 5 pF
 .ends

@@ -88,3 +88,16 @@ rules:
 .PHONY: offset-sensitivity
 offset-sensitivity: $(CELL_NETLISTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.offset_sensitivity
+
+# drawn blocks: Magic places and wires them in a scratch folder
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/cdta_third.gds
+
+# stale .mag files in the scratch folder would be loaded and drawn over
+build/layout/cdta_third.gds: layout/cdta_third.tcl layout/add_extblock.py
+	rm -rf build/layout/cdta_third
+	mkdir -p build/layout/cdta_third
+	cd build/layout/cdta_third && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_third.tcl > magic.log 2>&1
+	$(PYTHON) layout/add_extblock.py build/layout/cdta_third/cdta_third.gds $@

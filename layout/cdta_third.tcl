@@ -60,6 +60,9 @@ proc chain {name w l n first second} {
     for {set k 0} {$k < $n} {incr k} {
         set x0 [expr {$x + $k * $pitch}]
         place rppd ${name}_$k $p $x0 0
+        # the heads' own Metal2 is under the minimum area
+        rect metal2 [expr {$x0 + 0.05}] -0.015 [expr {$x0 + $w - 0.05}] 0.385
+        rect metal2 [expr {$x0 + 0.05}] [expr {$segment + 0.475}] [expr {$x0 + $w - 0.05}] [expr {$segment + 0.875}]
         if {$k < $n - 1} {
             if {$k % 2} {set y1 0.045} else {set y1 [expr {$segment + 0.525}]}
             rect metal1 [expr {$x0 + 0.1}] $y1 [expr {$x0 + $pitch + $w - 0.1}] [expr {$y1 + 0.29}]
@@ -158,17 +161,18 @@ mos pmos MFBC 12 0.5 1 fb oc pf
 mos pmos MFWC 12 0.5 1 out oc pw
 set pmos_end $x
 
-# Substrate ties above and below the row, well tie at the top of the well
+# Substrate ties above and below the row, well tie low enough for LU.a
 set top 26.9
+set well_tie 14.5
 tie 0 -2.0 [expr {$pmos_start - 2}] -1.2
 tie 0 $top [expr {$pmos_start - 2}] [expr {$top + 0.8}]
 tie 0 -2.0 0.8 [expr {$top + 0.8}]
 tie [expr {$pmos_start - 2.8}] -2.0 [expr {$pmos_start - 2}] [expr {$top + 0.8}]
 tie [expr {$pmos_start - 2}] -2.0 [expr {$pmos_end + 1}] -1.2
-rect nwell [expr {$pmos_start - 0.8}] -0.3 [expr {$pmos_end + 0.2}] [expr {$top + 1.2}]
-rect nsd $pmos_start $top [expr {$pmos_end - 1}] [expr {$top + 0.8}]
-rect nsc [expr {$pmos_start + 0.2}] [expr {$top + 0.2}] [expr {$pmos_end - 1.2}] [expr {$top + 0.6}]
-rect metal1 $pmos_start $top [expr {$pmos_end - 1}] [expr {$top + 0.8}]
+rect nwell [expr {$pmos_start - 0.8}] -0.3 [expr {$pmos_end + 0.2}] [expr {$well_tie + 1.2}]
+rect nsd $pmos_start $well_tie [expr {$pmos_end - 1}] [expr {$well_tie + 0.8}]
+rect nsc [expr {$pmos_start + 0.2}] [expr {$well_tie + 0.2}] [expr {$pmos_end - 1.2}] [expr {$well_tie + 0.6}]
+rect metal1 $pmos_start $well_tie [expr {$pmos_end - 1}] [expr {$well_tie + 0.8}]
 
 # Capacitors: each group's top plates joined on TopMetal1 above the row,
 # bottom plates on Metal5 below it
@@ -192,7 +196,7 @@ foreach {net bottom units w} {z vss 24 28.9 pdf vss 8 28.85 ksf vss 8 28.85 n1 v
     set start $x
     for {set k 0} {$k < $units} {incr k} {
         place cap_cmim C${net}_$k $p $x [expr {$cap_top - $w - 1.2}]
-        rect metal6 [expr {$x + 5}] [expr {$cap_top - 3}] [expr {$x + $w - 3.8}] [expr {$strap_top - 1}]
+        rect metal6 [expr {$x + $w / 2 - 2}] [expr {$cap_top - 3}] [expr {$x + $w / 2 + 2}] [expr {$strap_top - 1}]
         set x [expr {$x + $w + 1.2 + 1.4}]
     }
     rect metal6 $start [expr {$strap_top - 4}] [expr {$x - 1.4}] [expr {$strap_top - 1}]
@@ -244,16 +248,16 @@ foreach tx [list 0.4 [expr {$pmos_start - 2.4}]] {
 }
 set tx [free_x $pmos_start [expr {$pmos_start + 20}]]
 set ty [dict get $tracks vdd]
-via via1 $tx [expr {$top + 0.4}]
-via via2 $tx [expr {$top + 0.4}]
-via via3 $tx [expr {$top + 0.4}]
-rect metal4 [expr {$tx - 0.15}] [expr {$ty - 0.2}] [expr {$tx + 0.15}] [expr {$top + 0.6}]
+via via1 $tx [expr {$well_tie + 0.4}]
+via via2 $tx [expr {$well_tie + 0.4}]
+via via3 $tx [expr {$well_tie + 0.4}]
+rect metal4 [expr {$tx - 0.15}] [expr {$ty - 0.2}] [expr {$tx + 0.15}] [expr {$well_tie + 0.6}]
 via via3 $tx $ty
 
 # capacitor plates up to the channel
 foreach group $groups {
     lassign $group net bottom start end w
-    set tx [free_x $start $end]
+    set tx [free_x [expr {$start + 2}] $end]
     set ty [dict get $tracks $net]
     set sy [expr {$strap_top - 2.5}]
     via via5 $tx $sy 0.8

@@ -79,6 +79,14 @@ proc tie {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# substrate tie across the row, closing a ring with the strips above and below
+set top 26.9
+proc column {} {
+    global x top
+    tie $x -2.0 [expr {$x + 0.8}] [expr {$top + 0.8}]
+    set x [expr {$x + 2.3}]
+}
+
 # Resistors
 set x 1.5
 set left $x
@@ -108,6 +116,7 @@ mos nmos MRD 25 8 2 pd pd rb
 mos nmos MCP 2 8 8 vcr nb vss
 
 # Tails interleaved between dummies
+column
 mos nmos DT0 8 8 1 vss vss vss
 set index 0
 foreach unit {1 2 D D D 2 1 D D D 1 2} {
@@ -119,8 +128,10 @@ foreach unit {1 2 D D D 2 1 D D D 1 2} {
     incr index
 }
 mos nmos DT1 8 8 1 vss vss vss
+column
 
 # Pair in common centroid, ABBA BAAB
+column
 mos nmos DP0 10 8 1 vss vss vss
 set index 0
 foreach unit {A B B A B A A B} {
@@ -132,6 +143,7 @@ foreach unit {A B B A B A A B} {
     incr index
 }
 mos nmos DP1 10 8 1 vss vss vss
+column
 
 # Standing current of o
 mos nmos MIO 2 8 26 io nb vss
@@ -162,7 +174,6 @@ mos pmos MFWC 12 0.5 1 out oc pw
 set pmos_end $x
 
 # Substrate ties above and below the row, well tie low enough for LU.a
-set top 26.9
 set well_tie 14.5
 tie 0 -2.0 [expr {$pmos_start - 2}] -1.2
 tie 0 $top [expr {$pmos_start - 2}] [expr {$top + 0.8}]

@@ -8,7 +8,6 @@ load cdta_third
 set tracks {}
 set stripes {}
 set gates {}
-set drops {}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -46,8 +45,8 @@ proc mos {type name w l nf drain gate source} {
     set x [expr {$x + 2 * $dx + $nf * $pitch + 1.5}]
 }
 
-# resistor as a chain of an even number of straight segments joined by Metal1,
-# so both ends sit at the bottom
+# Resistor as a chain of an even number of straight segments joined by Metal1,
+# so both ends sit at the bottom. The generator's own snake shorts its ends.
 proc chain {name w l n first second} {
     global x stripes
     set segment [expr {round(200 * $l / $n) / 200.0}]
@@ -89,7 +88,6 @@ proc column {} {
 
 # Resistors
 set x 1.5
-set left $x
 chain RSK 0.5 192 8 ks vss
 chain RRS 0.5 342 16 rsd vss
 chain RN 0.5 292 14 rs ksf
@@ -98,10 +96,8 @@ chain RB 0.5 520 22 rb vss
 chain RS 1.5 5 2 s1 s2
 chain R3 1.5 116 6 vdd p3
 chain R4 1.5 116 6 vdd p4
-chain RX 0.5 130 6 o oc
 chain RP 0.5 900 38 vdd pp
 chain RF 0.5 487 22 pd pdf
-set resistor_end $x
 
 # Bias and differencer NMOS
 mos nmos MBC 2 8 1 ib ib nb
@@ -148,7 +144,9 @@ column
 # Standing current of o
 mos nmos MIO 2 8 26 io nb vss
 mos nmos MIOC 2 2 24 oc pd io
-set nmos_end $x
+
+# beside the cascodes that it biases
+chain RX 0.5 130 6 o oc
 
 # PMOS in one well
 set x [expr {$x + 3}]
@@ -217,16 +215,15 @@ foreach {net bottom units w} {z vss 24 28.9 pdf vss 8 28.85 ksf vss 8 28.85 n1 v
 }
 
 # Drops
-proc clear_of_gates {x} {
-    global gates
-    foreach g $gates {
-        if {abs([lindex $g 0] - $x) < 1.0} {return 0}
-    }
-    return 1
-}
+# a column where no gate's Metal4 comes down into the channel
 proc free_x {from to} {
+    global gates
     for {set x [expr {$from + 1}]} {$x < $to - 1} {set x [expr {$x + 0.5}]} {
-        if {[clear_of_gates $x]} {return $x}
+        set clear 1
+        foreach g $gates {
+            if {abs([lindex $g 0] - $x) < 1.0} {set clear 0}
+        }
+        if {$clear} {return $x}
     }
     error "no free column between $from and $to"
 }
@@ -265,26 +262,6 @@ via via3 $tx [expr {$well_tie + 0.4}]
 rect metal4 [expr {$tx - 0.15}] [expr {$ty - 0.2}] [expr {$tx + 0.15}] [expr {$well_tie + 0.6}]
 via via3 $tx $ty
 
-# capacitor plates up to the channel
-foreach group $groups {
-    lassign $group net bottom start end w
-    set tx [free_x [expr {$start + 2}] $end]
-    set ty [dict get $tracks $net]
-    set sy [expr {$strap_top - 2.5}]
-    via via5 $tx $sy 0.8
-    via metal5 $tx $sy 1.0
-    via via4 $tx $sy
-    rect metal4 [expr {$tx - 0.2}] $sy [expr {$tx + 0.2}] $ty
-    via via3 $tx $ty
-    # bottom plate, up under the units
-    set bx [free_x [expr {$tx + 2}] $end]
-    set by [expr {$cap_top - $w - 2.5}]
-    set ty [dict get $tracks $bottom]
-    via via4 $bx $by
-    rect metal4 [expr {$bx - 0.2}] $by [expr {$bx + 0.2}] $ty
-    via via3 $bx $ty
-}
-
 # Tracks, each only as long as its connections
 set reach {}
 foreach item [concat $stripes $gates] {
@@ -293,15 +270,39 @@ foreach item [concat $stripes $gates] {
     lassign [dict get $reach $net] lo hi
     dict set reach $net [list [expr {min($lo, $ix)}] [expr {max($hi, $ix)}]]
 }
-dict set reach vss [list 0 [lindex [dict get $reach vss] 1]]
-dict set reach vdd [list 0 [expr {max([lindex [dict get $reach vdd] 1], $x)}]]
-foreach group $groups {
-    lassign $group net bottom start end
-    foreach n [list $net $bottom] {
-        lassign [dict get $reach $n] lo hi
-        dict set reach $n [list [expr {min($lo, $start)}] [expr {max($hi, $end)}]]
-    }
+proc reach_to {net x} {
+    global reach
+    lassign [dict get $reach $net] lo hi
+    dict set reach $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
 }
+
+# capacitor plates up to the channel, the top plate's drop as near its net as the group allows
+foreach group $groups {
+    lassign $group net bottom start end w
+    lassign [dict get $reach $net] lo hi
+    set target [expr {max(min(($lo + $hi) / 2.0, $end - 12), $start + 2)}]
+    set tx [free_x $target $end]
+    reach_to $net $tx
+    set ty [dict get $tracks $net]
+    set sy [expr {$strap_top - 2.5}]
+    via via5 $tx $sy 0.8
+    via metal5 $tx $sy 1.0
+    via via4 $tx $sy
+    rect metal4 [expr {$tx - 0.2}] $sy [expr {$tx + 0.2}] $ty
+    via via3 $tx $ty
+    # bottom plate, up under the units
+    if {$tx - $start > 8} {set bx [free_x [expr {$start + 2}] [expr {$tx - 2}]]} else {set bx [free_x [expr {$tx + 2}] $end]}
+    reach_to $bottom $bx
+    set by [expr {$cap_top - $w - 2.5}]
+    set ty [dict get $tracks $bottom]
+    via via4 $bx $by
+    rect metal4 [expr {$bx - 0.2}] $by [expr {$bx + 0.2}] $ty
+    via via3 $bx $ty
+}
+
+# supplies from the left edge, where their ports are
+reach_to vss 0
+reach_to vdd 0
 foreach net $nets {
     set ty [dict get $tracks $net]
     lassign [dict get $reach $net] lo hi

@@ -187,7 +187,9 @@ rect metal1 $pmos_start $well_tie [expr {$pmos_end - 1}] [expr {$well_tie + 0.8}
 # bottom plates on Metal5 below it
 set channel_top -2.6
 set pitch_track 0.8
-set nets {inp z fb out it ib nb ksf ks psk pm rs vcr rsd pmf pbc pr pd rb s1 s2 n1 o pdf p3 p4 io oc pp po pf pw vdd vss}
+# nets that follow vdd at one end, the integrator's quiet high-impedance nets
+# at the other beside vss, so a supply step couples little into them
+set nets {vdd pw pf po pp p3 p4 psk pm pmf pr vcr rs rsd ks ksf inp ib nb pbc io oc fb out rb it s1 s2 z pd pdf n1 o vss}
 set index 0
 foreach net $nets {
     dict set tracks $net [expr {$channel_top - 0.5 - $index * $pitch_track}]

@@ -81,12 +81,21 @@ rules:
 offset-sensitivity: $(CELL_NETLISTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.offset_sensitivity
 
-# drawn layouts, each from its own Magic script in a scratch folder
+# drawn blocks: Magic places and wires each in its own scratch folder, where stale
+# .mag files would be loaded and drawn over, so the folder starts empty
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
-layout: build/layout/cdta_second.gds
 
-build/layout/cdta_second.gds: layout/cdta_second.tcl
-	rm -rf $@ build/layout/cdta_second && mkdir -p build/layout/cdta_second
+.PHONY: layout
+layout: build/layout/cdta_second.gds build/layout/cdta_third.gds
+
+build/layout/cdta_second.gds: layout/cdta_second.tcl layout/add_extblock.py
+	rm -rf $@ build/layout/cdta_second
+	mkdir -p build/layout/cdta_second
 	cd build/layout/cdta_second && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_second.tcl > magic.log 2>&1
-	$(PYTHON) layout/extblock.py $@
+	$(PYTHON) layout/add_extblock.py $@ $@
+
+build/layout/cdta_third.gds: layout/cdta_third.tcl layout/add_extblock.py
+	rm -rf $@ build/layout/cdta_third
+	mkdir -p build/layout/cdta_third
+	cd build/layout/cdta_third && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_third.tcl > magic.log 2>&1
+	$(PYTHON) layout/add_extblock.py build/layout/cdta_third/cdta_third.gds $@

@@ -6,6 +6,11 @@ Vdd vdd 0 PWL(0 {vdd} 20u {vdd} 20.1u {vdd+0.02})
 
 .include $ROOT/benches/include/sources.spice
 
+* neighbours as fixtures, for the configuration that judges this block alone
+.include $ROOT/build/netlist/bias_dac.spice
+.include $ROOT/build/netlist/cdta_third.spice
+.include $ROOT/build/netlist/output_stage.spice
+
 Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd 0 bias_dac
 
 * The input stage's 1.9 uA standing current is drawn from its fixed bias ib1,

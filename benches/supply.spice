@@ -13,27 +13,20 @@ Idet in 0 PWL(0 0 5u 0 5.005u 33.333u 5.015u 33.333u 5.02u 0)
 
 .control
 set num_threads=1
-save v(out) @n.xdut.x1.xmfw.nsg13_lv_pmos[ids] @n.xdut.x2.xmfw.nsg13_lv_pmos[ids] @n.xdut.x3.xmfw.nsg13_lv_pmos[ids]
+save v(out) @n.xdut.x1.xmfw.nsg13_lv_pmos[ids]
 tran 5n 40u 0 5n
 
-* stage output currents, sourced into the next stage
+* the first stage's output current; the drawn stages are extracted, where device
+* names are not kept, and their own shares come from the integrator benches
 let i1 = @n.xdut.x1.xmfw.nsg13_lv_pmos[ids]
-let i2 = @n.xdut.x2.xmfw.nsg13_lv_pmos[ids]
-let i3 = @n.xdut.x3.xmfw.nsg13_lv_pmos[ids]
 
 * 500 fC peaks
 meas tran base_out avg v(out) from=4u to=5u
 meas tran top_out max v(out) from=5u to=12u
 meas tran base_i1 avg i1 from=4u to=5u
 meas tran top_i1 max i1 from=5u to=12u
-meas tran base_i2 avg i2 from=4u to=5u
-meas tran top_i2 max i2 from=5u to=12u
-meas tran base_i3 avg i3 from=4u to=5u
-meas tran top_i3 max i3 from=5u to=12u
 let peak_out = top_out - base_out
 let peak_i1 = top_i1 - base_i1
-let peak_i2 = top_i2 - base_i2
-let peak_i3 = top_i3 - base_i3
 
 * largest excursion in the 20 us after the step, either sign
 meas tran rest_out avg v(out) from=19u to=20u
@@ -42,29 +35,17 @@ meas tran low_out min v(out) from=20u to=40u
 meas tran rest_i1 avg i1 from=19u to=20u
 meas tran high_i1 max i1 from=20u to=40u
 meas tran low_i1 min i1 from=20u to=40u
-meas tran rest_i2 avg i2 from=19u to=20u
-meas tran high_i2 max i2 from=20u to=40u
-meas tran low_i2 min i2 from=20u to=40u
-meas tran rest_i3 avg i3 from=19u to=20u
-meas tran high_i3 max i3 from=20u to=40u
-meas tran low_i3 min i3 from=20u to=40u
 
 let step_out = max(high_out - rest_out, rest_out - low_out)
 let step_i1 = max(high_i1 - rest_i1, rest_i1 - low_i1)
-let step_i2 = max(high_i2 - rest_i2, rest_i2 - low_i2)
-let step_i3 = max(high_i3 - rest_i3, rest_i3 - low_i3)
 
 let supply_pct = 100*step_out/peak_out
 let i1_pct = 100*step_i1/peak_i1
-let i2_pct = 100*step_i2/peak_i2
-let i3_pct = 100*step_i3/peak_i3
 let peak_mv = 1000*peak_out
 let step_mv = 1000*step_out
 echo "supply_peak500_mv = $&peak_mv"
 echo "supply_step_mv = $&step_mv"
 echo "supply_i1_pct = $&i1_pct"
-echo "supply_i2_pct = $&i2_pct"
-echo "supply_i3_pct = $&i3_pct"
 echo "supply_step_pct = $&supply_pct"
 .endc
 .end

@@ -56,12 +56,15 @@ pulse: $(CELL_NETLISTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_pulse build/pulse build/pulse/pulse.png
 
 # the sign-off run, whole; only SIGNOFF PASS is signed off
-signoff: $(CELL_NETLISTS)
-	signoff run signoff/cocshaper.toml
+CONFIGS := signoff/cocshaper.toml signoff/cdta_second.toml signoff/cdta_third.toml
+
+signoff: $(CELL_NETLISTS) layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the test command: build, sign-off run, own tests
-check: netlists
-	signoff run signoff/cocshaper.toml
+check: netlists layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) rules
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 # shortest bench of each block at the range crossings, outside CI
@@ -71,10 +74,10 @@ crossings: $(CELL_NETLISTS)
 	benches/crossings/run.sh $(CROSSING_BENCHES)
 
 # the kit's LU.b and wide-metal spacing rules, measured on each drawn block
-LAYOUTS ?= $(wildcard build/layout/*.gds)
+LAYOUTS := build/layout/cdta_second.gds build/layout/cdta_third.gds
 .PHONY: rules
-rules:
-	PYTHONPATH=python $(PYTHON) -m cocshaper.ihp_rules $(or $(LAYOUTS),build/layout/none.gds)
+rules: $(LAYOUTS)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.ihp_rules $(LAYOUTS)
 
 # baseline offset from threshold mismatch, device by device, at tt
 .PHONY: offset-sensitivity

@@ -91,6 +91,12 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: build/layout/cdta_second.gds build/layout/cdta_third.gds
 
+# pictures of the drawn blocks for the datasheet, committed with this rule
+.PHONY: layout-plots
+layout-plots: $(LAYOUTS)
+	$(PYTHON) layout/plot_layout.py build/layout/cdta_second.gds doc/cdta_second_layout.png 1600
+	$(PYTHON) layout/plot_layout.py build/layout/cdta_third.gds doc/cdta_third_layout.png 1600
+
 build/layout/cdta_second.gds: layout/cdta_second.tcl layout/add_extblock.py
 	rm -rf $@ build/layout/cdta_second
 	mkdir -p build/layout/cdta_second

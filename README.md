@@ -6,23 +6,26 @@ shapes it in current mode into a semi-Gaussian CR-(RC)^2 pulse that peaks 1.00 u
 charge. The shaping is done by three current differencing transconductance amplifiers
 (CDTA) used as lossy integrators on grounded cap_cmim capacitors, so every time constant is
 C/G and one trimmed bias current sets every G. A 5-bit DAC trims the peaking time in
-production, and a mirror output stage with current gain drives an rppd load into the ADC's
-1 pF sampling capacitor. The channel runs from 1.08 to 1.32 V on sg13_lv devices over
--20 to 85 C.
+production, a mirror output stage with current gain drives an rppd load into the ADC's 1 pF
+sampling capacitor, and a slow baseline holder keeps the output's resting level at 100 mV.
+The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 ```
-            10 pF                                                                1 pF (ADC)
- detector ---||---+                                                                |
-   i_det          |  in  +------------+ i1 +------------+ 4 x i2 +------------+ i3 +-------------+ out
-                  +----->| cdta_input |--->| cdta_second|------->| cdta_third |--->| output_stage|--+--> v_out
-                         | 3 units    |    | 1 unit     |        | 3 units    |    | x9, 27 kOhm |
-                         | 30 pF      |    | 10 pF      |        | 30 pF      |    |             |
-                         +-----^------+    +-----^------+        +-----^------+    +------^------+
-                               | it1, ib1        | it2, ib2            | it3, ib3         | ibo
-                         +-----+-----------------+---------------------+------------------+-------+
-   iref 1 uA ----------->|          bias_dac: I_trim = I_unit (4 + code), copied to every tail   |
-   trim[4:0] ----------->|          fixed currents for references, cascodes and the output     |
-                         +-----------------------------------------------------------------------+
+            10 pF                                                                  1 pF (ADC)
+ detector ---||---+                                                                  |
+   i_det          |  in  +------------+ i1 +------------+ 4 x i2 +------------+ i3 +--------------+ out
+                  +----->| cdta_input |--->| cdta_second|------->| cdta_third |--->| output_stage |--+--> v_out
+                         | 3 units    |    | 1 unit     |        | 3 units    |  +>| x9.5, 30 k   |  |
+                         | 30 pF      |    | 10 pF      |        | 30 pF      |  | +------^-------+  |
+                         +-----^------+    +-----^------+        +-----^------+  |  ibo   |          |
+                               |                 |                     |         +--------+------+   |
+                               |                 |                     |  corr   |baseline_holder|<--+
+                               |                 |                     |         | 40 pF, 1 kHz  |
+                               | it1, ib1        | it2, ib2            | it3, ib3+-------^-------+
+                         +-----+-----------------+---------------------+-----------------+ ibl ----+
+   iref 1 uA ----------->|           bias_dac: I_trim = I_unit (4 + code), copied to every tail   |
+   trim[4:0] ----------->|           fixed currents for references, cascodes, output and holder |
+                         +------------------------------------------------------------------------+
 ```
 
 ## Results
@@ -64,34 +67,41 @@ design and its failures, and `doc/design_review.rst` the review findings.
 
 ## Set-up
 
-The project needs the machine's own tools: ngspice 45, xschem, GNU make, Python 3 with numpy,
-the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only the last line
-`SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN` means that everything that
-failed is on the pending list, and `SIGNOFF FAIL` fails the build.
+The project needs the machine's own tools: ngspice 45, xschem, Magic, GNU make, Python 3 with
+numpy and KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
+command `signoff`. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL`
+fails the build.
 
 Main job, which shapes 100 fC and 500 fC at typical and writes `build/pulse/pulse.png`:
 
     make pulse
 
-Tests, which build the netlists from the schematics, run `signoff run` whole and then the
-project's own tests:
+Tests, which build the netlists from the schematics and the two drawn blocks from their Magic
+scripts, run `signoff run` whole on each configuration in `signoff/`, measure the kit's LU.b
+and wide-metal spacing rules on the drawn blocks, and run the project's own tests:
 
     make check
 
-`.ci/run` installs the Python packages (pytest, matplotlib) and runs `make check`.
+`.ci/run` installs the Python packages (pytest, matplotlib, numpy, klayout), checks that the
+machine's tools are there and runs `make check`.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `cells/src/` | leaf cells as device lists with the reasons for their sizes |
-| `cells/*.sch` | xschem schematics typed out from them by `cells/gen_schematics.py` |
+| `cells/*.sch` | leaf cells, drawn in xschem, with the reason for each size beside its device |
+| `cells/netlist.sh` | netlists a leaf cell with xschem into a plain subcircuit |
 | `spice/cocshaper.spice` | the channel, hand-written SPICE |
+| `layout/` | Magic scripts of the two drawn integrators, the EXTBlock fix-up and the plot scripts |
 | `benches/` | ngspice decks of the sign-off benches and the block benches |
-| `python/cocshaper/` | trim procedure, INL, linear range, offset sensitivity, pulse plot |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design notes, design review |
+| `python/cocshaper/` | trim procedure, INL, linear range, offset sensitivity, pulse plot, own IHP rule check |
+| `signoff/` | the three configurations, the locked limits and the pending list |
+| `tests/` | the project's tests, their small input cases and the planted faults |
+| `doc/` | datasheet, design notes, design review, plots |
 
-Other make targets: `netlists`, `schematics` (after editing `cells/src/`), `linear-range`
-(the transconductors' 2 % linear range against each stage's peak), `offset-sensitivity`
-(each transistor's share of the baseline offset) and `test` (the Python tests alone).
+Other make targets: `netlists`, `layout`, `rules` (LU.b and the wide-metal spacing on the
+drawn blocks), `crossings` (the shortest benches at the range crossings), `compression` (each
+stage's gain compression at its 500 fC peak), `linear-range` (the transconductors' 2 % linear
+range against each stage's peak), `supply-split` (idle current by block), `offset-sensitivity`
+(each transistor's share of the channel's offset) and `test` (the Python tests alone).

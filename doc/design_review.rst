@@ -175,7 +175,7 @@ plan was worked by hand (B1 to B4).
      - serious
      - Every z rests at a reference referred to vss, and sources into z are cascoded.
      - ``supply`` (own row supply_step, every corner)
-     - met, 0.76 to 0.91 %
+     - met, 0.79 to 0.92 %
    * - F3
      - 500 fC peaks at 355 mV against 5 x 80.1 mV, and the INL is 1.7 to 2.1 %, because the
        copy nodes stood at 0.16 uA and carried seven times that at the peak.
@@ -183,7 +183,7 @@ plan was worked by hand (B1 to B4).
      - Copy nodes stand at 1.5 times their stage's peak, copies are cascoded to matched drain
        voltages, and each standing current is sunk at the next stage's input.
      - ``linearity`` (inl), ``pulse`` (peak500_mv), ``make compression``
-     - met: INL 0.42 to 0.51 %, 405 mV at 500 fC at tt
+     - met: INL 0.42 to 0.51 %, 403 mV at 500 fC at tt
    * - F4
      - At ss_cold the input loop has no gain with 20 uA, because the 15.6 kOhm cascode
        degeneration drops 0.31 V.

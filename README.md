@@ -30,40 +30,56 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 ## Results
 
-From the last whole run of the sign-off (`make check` on the schematic netlists at tt,
-ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt). Every figure here is from the
-schematic; nothing is drawn or extracted yet, and there is no model yet.
+From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
+configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
+took 7 min 53 s on 8 cores. The channel's figures are from the schematics. The two drawn
+integrators are judged extracted in their own configurations, which both end in
+`SIGNOFF PASS`; inside the channel they are still simulated as schematics (see the pending
+list). There is no model yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| shape_peak_tt, 100 fC peak | 72 to 88 mV | 80.1 mV | tt | met |
-| shape_peaking_tt, 100 fC peaking time | 0.95 to 1.05 us | 1.021 us | tt | met |
-| shape_peak | 60 to 100 mV | 67.7 mV | ss_cold (86.1 at ff_hot) | met |
-| shape_peaking | 0.80 to 1.25 us | 1.093 us | ss_cold (0.988 at ff_hot) | met |
-| shape_peaking_mismatch | 0.90 to 1.10 us | 1.049 us | tt, 30 samples | met |
-| trim_peaking, after trim at 27 C | 0.97 to 1.03 us | 1.007 us | ff_hot | met |
-| peaking_drift, -20 to 85 C | within 20 % | +14.0 % | ff_hot at 85 C | met |
-| inl, 5 to 500 fC | at most 1 % | 2.05 % | ff_hot (1.74 at tt) | pending |
-| dynamic_range | at least 46 dB | 46.09 dB | tt | met |
-| baseline_offset, sigma | at most 3.333 % | 7.77 % | tt, 30 samples | pending |
-| supply_power at 1.2 V | at most 150 uW | 96.8 uW | tt | met |
-| input_loop_margin, idle and 20 uA | at least 45 deg | 48.4 deg | tt at 20 uA | met (see input_regulation) |
-| integrator_loop_margin | at least 45 deg | 82.9 deg | ff_hot | met |
-| startup_peak, after a supply ramp | 60 to 100 mV | 64.1 mV | ss_cold | met |
-| model_agreement | within 3 % | | | model not built |
-| logic and flow rows | | | | trim register not built |
-| baseline_level (own), mean and 3 sigma | within 10 % | -24.6 % | tt, 30 samples | pending |
-| baseline_level_corners (own) | within 3.333 % | -14.1 % | ss_cold | pending |
-| trim_span_fast (own), code 16 to 31 | at most -25 % | -16.2 % | tt | pending |
-| trim_span_slow (own), code 16 to 0 | at least 25 % | +78.0 % | tt | met |
-| input_regulation (own), loop gain at 20 uA | 1 | 0 | ss_cold | pending |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| shape_peak_tt, 100 fC peak | 72 to 88 mV | 82.3 mV | tt | schematic | met |
+| shape_peaking_tt, 100 fC peaking time | 0.95 to 1.05 us | 1.007 us | tt | schematic | met |
+| shape_peak | 60 to 100 mV | 87.6 mV | ss_cold (74.4 at ff_hot) | schematic | met |
+| shape_peaking | 0.80 to 1.25 us | 1.001 us | ss_cold (1.037 at ff_hot) | schematic | met |
+| shape_peaking_mismatch | 0.90 to 1.10 us | 1.018 us | tt, 30 samples | schematic | met |
+| trim_peaking, after trim at 27 C | 0.97 to 1.03 us | 1.007 us | tt (0.995 to 1.007) | schematic | met |
+| peaking_drift, -20 to 85 C | within 20 % | +15.3 % | tt at 85 C | schematic | met |
+| inl, 5 to 500 fC | at most 1 % | 0.51 % | ss_cold | schematic | met |
+| dynamic_range | at least 46 dB | 46.73 dB | tt | schematic | met |
+| baseline_offset, sigma | at most 3.333 % | 0.65 % | tt, 30 samples | schematic | met |
+| supply_power at 1.2 V | at most 150 uW | 110.1 uW | tt | schematic | met |
+| input_loop_margin, idle and 20 uA | at least 45 deg | 49.8 deg | ss_cold at 20 uA | schematic | met |
+| integrator_loop_margin | at least 45 deg | 76.8 deg | ff_hot | schematic | met |
+| baseline_loop_margin | at least 45 deg | 88.8 deg | ff_hot | schematic | met |
+| startup_peak, after a supply ramp | 60 to 100 mV | 88.2 mV | ss_cold | schematic | met |
+| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.372 us | tt (to 0.378) | extracted | met |
+| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.356 us | tt (to 0.359) | extracted | met |
+| model_agreement | within 3 % | | | | model not built |
+| logic and flow rows | | | | | trim register not built |
+| baseline_level (own), mean and 3 sigma | within 10 % | 2.07 % | tt, 30 samples | schematic | met |
+| baseline_level_corners (own) | within 3.333 % | -1.17 % | ff_hot | schematic | met |
+| startup_baseline (own) | within 1 % | +0.29 % | ss_cold | schematic | met |
+| supply_step (own), 20 mV at idle | at most 1 % | 0.92 % | ss_cold | schematic | met |
+| input_regulation (own), loop gain at 20 uA | 1 | 1 | every corner | schematic | met |
+| second_tau_span_fast (own), C/G at code 31 | at most -25 % | -25.3 % | tt | schematic | met |
+| third_tau_span_fast (own), C/G at code 31 | at most -25 % | -26.6 % | tt | schematic | met |
+| second and third tau span at code 0 (own) | at least 25 % | +224 % | tt | schematic | met |
+| trim_span_fast (own), peaking time at code 31 | at most -25 % | -18.5 % | tt | schematic | pending |
+| trim_span_slow (own), peaking time at code 0 | at least 25 % | +157 % | tt | schematic | met |
 
-The run ended with `SIGNOFF OPEN`: every failure is on the pending list. Stretch rows, which
-gate nothing: INL 2.05 % against 0.5 %, dynamic range 46.1 dB against 52 dB.
+The channel's configuration ended with `SIGNOFF OPEN` (25 of 32 rows met, every failure on
+the pending list), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
+integrator_tau met at the three corners. The planted faults were caught (the holder's swapped
+gate labels by shape_peak, a typo in the third CDTA's common-centroid order by LVS), the
+project's own LU.b and wide-metal spacing check passed on both layouts, and 195 tests passed.
+Stretch rows, which gate nothing: INL 0.51 % against 0.5 %, dynamic range 46.73 dB against
+52 dB.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their
 figures and reasons. `doc/datasheet.rst` has the full table, `doc/design_notes.rst` the
-design and its failures, and `doc/design_review.rst` the review findings.
+design, its failures and the range crossings, and `doc/design_review.rst` the review findings.
 
 ## Set-up
 

@@ -75,10 +75,7 @@ def test_missing_schematic_fails(tmp_path):
 
 
 def test_schematic_without_devices_fails(tmp_path):
-    empty = tmp_path / "empty_cell.sch"
-    empty.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-                     "C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=a}\n")
-    result = netlist(empty, tmp_path / "out")
+    result = netlist(CASES / "empty_cell.sch", tmp_path)
     assert result.returncode != 0
     assert "no devices" in result.stderr
 

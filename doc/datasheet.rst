@@ -126,6 +126,23 @@ cdta_second   1.30 uA       0.40 uA       3.25
 cdta_third    4.09 uA       1.17 uA       3.50
 ============  ============  ============  ======
 
+Compression
+-----------
+
+Each stage's gain at its own 500 fC peak against its gain at 10 fC, from ``make compression``
+(positive is compression). The first stage's output peak grows at 500 fC, because the input
+time constant falls from about 15 ns idle to 5 ns as the cascode carries 20 uA, so its first
+peak is less smoothed. The later stages integrate that charge, and the channel's INL stays at
+0.42 to 0.51 %.
+
+============  =======  =======  =======
+Stage         tt       ss_cold  ff_hot
+============  =======  =======  =======
+cdta_input    -2.9 %   -2.4 %   -3.6 %
+cdta_second   +0.27 %  +0.51 %  -0.04 %
+cdta_third    +0.49 %  +0.51 %  +0.86 %
+============  =======  =======  =======
+
 Area
 ----
 

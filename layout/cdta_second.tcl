@@ -1,6 +1,7 @@
-# cdta_second: NMOS row below a routing channel, PMOS, resistors and MIM units above it.
-# Every terminal is brought to a horizontal Metal3 track of its net in the channel,
-# on Metal4 from the NMOS row and on Metal2 from the row above.
+# cdta_second: two NMOS rows below a routing channel, PMOS and resistors above it,
+# MIM units stacked over the PMOS row. Every terminal is brought to a horizontal Metal3
+# track of its net in the channel, on Metal4 from below and from the MIM units and on
+# Metal2 from the PMOS row and the resistors.
 drc off
 snap internal
 load cdta_second
@@ -50,14 +51,38 @@ proc place {gen name params x y} {
     move ${dx}um ${dy}um
 }
 
+# Metal4 columns cross the channel from both sides, so every new one must keep
+# 0.6 um clear of those drawn before
+set columns {}
+
+proc clear {xs} {
+    global columns
+    foreach x $xs {
+        foreach c $columns {
+            if {abs($x - $c) < 0.6} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc free {x} {
+    for {set i 0} {$i < 40} {incr i} {
+        foreach candidate [list [expr {$x + $i * 0.3}] [expr {$x - $i * 0.3}]] {
+            if {[clear $candidate]} { return $candidate }
+        }
+    }
+    error "no free Metal4 column near $x"
+}
+
 # drop a terminal at (x, y) on Metal3 to its net's track
 proc drop {net x y} {
-    global track span
+    global track span columns
     set t $track($net)
     if {$y < $t} {
         via via3 $x $y
         rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$t + 0.15}]
         via via3 $x $t
+        lappend columns $x
     } else {
         via via2 $x $y
         rect metal2 [expr {$x - 0.15}] [expr {$t - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -75,6 +100,14 @@ proc mos {type name nf w l x0 ybase gate drain source} {
     dict set p nf $nf
     set fp [expr {$l + 0.38}]
     set half [expr {$nf * $fp / 2.0 + 0.3}]
+    # the lower row's drops pass through the upper one
+    if {$ybase < $::nbase} {
+        for {set i 0} {$i < 100} {incr i} {
+            set zone [expr {$x0 + 2.0 * $half + 1.0}]
+            if {[clear [list $zone [expr {$zone + 0.6}] [expr {$zone + 1.2}]]]} break
+            set x0 [expr {$x0 + 0.3}]
+        }
+    }
     set cx [expr {$x0 + $half + 0.4}]
     set cy [expr {$ybase + $w / 2.0}]
     place sg13_lv_${type} $name $p $cx $cy
@@ -139,38 +172,46 @@ proc resistor {name n l x0 ybase net1 net2} {
     return [expr {$xe + 2.4}]
 }
 
-# one MIM unit of 28.85 um, plates brought down to Metal3 below it
-proc mim {name x y top bottom} {
+# one MIM unit of 28.85 um, plates taken down on Metal4 columns at x and xb
+proc mim {name xc x xb y top bottom} {
+    global track span
     set p [sg13g2::cap_cmim_defaults]
     dict set p w 28.85
     dict set p l 28.85
-    place cap_cmim $name $p $x $y
+    place cap_cmim $name $p $xc $y
     set yp [expr {$y - 15.025 - 1.2}]
     rect metal6 [expr {$x - 0.82}] [expr {$yp - 0.82}] [expr {$x + 0.82}] [expr {$y - 13.0}]
     via via5 $x $yp 0.31
     rect metal5 [expr {$x - 0.35}] [expr {$yp - 0.35}] [expr {$x + 0.35}] [expr {$yp + 0.35}]
-    set xb [expr {$x - 10.0}]
     rect metal5 [expr {$xb - 0.35}] [expr {$yp - 0.35}] [expr {$xb + 0.35}] [expr {$y - 14.0}]
     foreach xv [list $x $xb] net [list $top $bottom] {
         via via4 $xv $yp
         pad metal4 $xv $yp
-        via via3 $xv $yp
-        pad metal3 $xv $yp
-        drop $net $xv $yp
+        set t $track($net)
+        rect metal4 [expr {$xv - 0.15}] [expr {$t - 0.15}] [expr {$xv + 0.15}] $yp
+        via via3 $xv $t
+        lappend span($net) $xv
     }
 }
 
-# NMOS row, pair and tails in the middle
+# substrate tie strip under a row, strapped to vss at both ends
+proc tie {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.2}]
+    set xr [free [expr {$x2 + 0.6}]]
+    rect metal1 [expr {$x1 - 1.0}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
+    foreach xt [list [expr {$x1 - 0.6}] $xr] {
+        via via1 $xt $y
+        pad metal2 $xt $y
+        via via2 $xt $y
+        pad metal3 $xt $y
+        drop vss $xt $y
+    }
+}
+
+# upper NMOS row: tails and pair under the copy mirror, the copy's cascode bias beside them
 set nbase -14.0
 set x 0.0
-set x [mos nmos MBC 1 2 8 $x $nbase ib ib nb]
-set x [mos nmos MB 10 2 8 $x $nbase nb nb vss]
-set x [mos nmos MSK 16 2 8 $x $nbase ksf inp ks]
-set x [mos nmos MRS 6 2 8 $x $nbase rs rs rsd]
-set x [mos nmos MDI 1 1.5 8 $x $nbase inp inp vss]
-set x [mos nmos MDC 1 1.5 8 $x $nbase inp z vss]
-set x [mos nmos MBP 12 2 8 $x $nbase nb pbc vss]
-set x [mos nmos MBPC 4 2 2 $x $nbase ib pm pbc]
 set x [mos nmos MRD 5 10 8 $x $nbase pd pd rb]
 set ring_left $x
 set x [expr {$x + 1.8}]
@@ -187,6 +228,10 @@ foreach unit {A B B A A B B A} index {0 1 2 3 4 5 6 7} {
 }
 set ring_right [expr {$x + 0.4}]
 set x [expr {$ring_right + 1.0}]
+set x [mos nmos MIO 9 2 8 $x $nbase nb io vss]
+set x [mos nmos MIOC 8 2 2 $x $nbase pd oc io]
+set x [mos nmos MCP 8 2 8 $x $nbase nb vcr vss]
+set nright $x
 
 # guard ring around the tails and the pair, closed by the row's tie
 foreach {x1 y1 x2 y2} [list \
@@ -197,25 +242,22 @@ foreach {x1 y1 x2 y2} [list \
     rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect metal1 $x1 $y1 $x2 $y2
 }
+tie 0 $nright -1.8
 
-set x [mos nmos MIO 9 2 8 $x $nbase nb io vss]
-set x [mos nmos MIOC 8 2 2 $x $nbase pd oc io]
-set x [mos nmos MCP 8 2 8 $x $nbase nb vcr vss]
-set nright $x
+# lower NMOS row: bias, level shift and the input side
+set nlow [expr {$nbase - 6.5}]
+set x 0.0
+set x [mos nmos MBC 1 2 8 $x $nlow ib ib nb]
+set x [mos nmos MB 10 2 8 $x $nlow nb nb vss]
+set x [mos nmos MSK 16 2 8 $x $nlow ksf inp ks]
+set x [mos nmos MRS 6 2 8 $x $nlow rs rs rsd]
+set x [mos nmos MDI 1 1.5 8 $x $nlow inp inp vss]
+set x [mos nmos MDC 1 1.5 8 $x $nlow inp z vss]
+set x [mos nmos MBP 12 2 8 $x $nlow nb pbc vss]
+set x [mos nmos MBPC 4 2 2 $x $nlow ib pm pbc]
+tie 0 $x [expr {$nlow - 1.8}]
 
-# substrate tie along the NMOS row
-rect psd 0 -2.2 $nright -1.4
-rect psc 0.2 -2.0 [expr {$nright - 0.2}] -1.6
-rect metal1 -1.0 -2.2 [expr {$nright + 1.0}] -1.4
-foreach xt [list -0.6 [expr {$nright + 0.6}]] {
-    via via1 $xt -1.8
-    pad metal2 $xt -1.8
-    via via2 $xt -1.8
-    pad metal3 $xt -1.8
-    drop vss $xt -1.8
-}
-
-# PMOS row, copy mirror interdigitated between dummies
+# PMOS row, copy mirror interdigitated between dummies over the pair
 set pbase [expr {$channel_top + 3.0}]
 set x 0.0
 set x [mos pmos MPS 2 2 8 $x $pbase pm psk vdd]
@@ -255,47 +297,28 @@ rect psd 0 [expr {$pbase + 6.4}] $pright [expr {$pbase + 7.2}]
 rect psc 0.2 [expr {$pbase + 6.6}] [expr {$pright - 0.2}] [expr {$pbase + 7.0}]
 rect metal1 0 [expr {$pbase + 6.4}] $pright [expr {$pbase + 7.2}]
 
-# resistors, 60 um segments at most
-set rbase [expr {$channel_top + 2.0}]
-set x [expr {$pright + 1.0}]
-set x [resistor RSK 2 68 $x $rbase ks vss]
-set x [resistor RRS 6 57 $x $rbase rsd vss]
-set x [resistor RN 6 48.67 $x $rbase rs ksf]
-set x [resistor RPM 16 60.81 $x $rbase pm pmf]
-set x [resistor RB 10 52 $x $rbase rb vss]
-set x [resistor RS 1 13 $x $rbase s1 s2]
-set x [resistor R3 2 60 $x $rbase vdd p3]
-set x [resistor R4 2 60 $x $rbase vdd p4]
-set x [resistor RX 6 62.5 $x $rbase o oc]
-set x [resistor RP 16 56.25 $x $rbase vdd pp]
-set x [resistor RF 8 60.87 $x $rbase pd pdf]
-set rright $x
-
-# MIM units, two rows; z in the middle, filters at the sides
-set cx [expr {$rright + 28.0}]
-set y1 [expr {$channel_top + 19.0}]
-set y2 [expr {$y1 + 36.0}]
-set lower {pmf pmf ksf ksf ksf ksf z z z z pdf pdf pdf pdf n1}
-set upper {pmf pmf ksf ksf ksf ksf z z z z pdf pdf pdf pdf}
+# MIM units over the PMOS row, one net a column: z in the middle, filters at the sides
+set y0 [expr {$pbase + 7.2 + 19.0}]
 set i 0
-foreach net $lower {
-    if {$net ne "n1"} {
-        mim C_$i [expr {$cx + $i * 31.0}] $y1 $net [expr {$net eq "pmf" ? "vdd" : "vss"}]
+foreach net {pmf ksf ksf z z pdf pdf} {
+    set xc [expr {15.5 + $i * 31.0}]
+    set xt [free $xc]
+    lappend columns $xt
+    set xb [free [expr {$xc - 10.0}]]
+    lappend columns $xb
+    for {set row 0} {$row < 4} {incr row} {
+        mim C_${i}_$row $xc $xt $xb [expr {$y0 + $row * 36.0}] $net [expr {$net eq "pmf" ? "vdd" : "vss"}]
     }
     incr i
 }
-set i 0
-foreach net $upper {
-    mim CU_$i [expr {$cx + $i * 31.0 + 5.0}] $y2 $net [expr {$net eq "pmf" ? "vdd" : "vss"}]
-    incr i
-}
+set mright [expr {15.5 + 6 * 31.0 + 15.0}]
 
-# mirror balance capacitor, 8.2 um, at the near end to keep the n1 track short
+# mirror balance capacitor, 8.2 um, first beside the PMOS row to keep the n1 track short
 set p [sg13g2::cap_cmim_defaults]
 dict set p w 8.2
 dict set p l 8.2
-set xb [expr {$rright + 6.0}]
-set yb [expr {$y1 - 5.0}]
+set xb [expr {max($pright, $mright) + 6.0}]
+set yb [expr {$channel_top + 12.0}]
 place cap_cmim CB $p $xb $yb
 set yp [expr {$yb - 4.7 - 1.2}]
 rect metal6 [expr {$xb - 0.82}] [expr {$yp - 0.82}] [expr {$xb + 0.82}] [expr {$yb - 3.0}]
@@ -310,6 +333,21 @@ foreach xv [list $xb $xq] net {n1 vss} {
     pad metal3 $xv $yp
     drop $net $xv $yp
 }
+
+# resistors, 60 um segments at most; the copy mirror's own first
+set rbase [expr {$channel_top + 2.0}]
+set x [expr {$xb + 6.0}]
+set x [resistor R3 2 60 $x $rbase vdd p3]
+set x [resistor R4 2 60 $x $rbase vdd p4]
+set x [resistor RX 6 62.5 $x $rbase o oc]
+set x [resistor RS 1 13 $x $rbase s1 s2]
+set x [resistor RF 8 60.87 $x $rbase pd pdf]
+set x [resistor RB 10 52 $x $rbase rb vss]
+set x [resistor RP 16 56.25 $x $rbase vdd pp]
+set x [resistor RPM 16 60.81 $x $rbase pm pmf]
+set x [resistor RN 6 48.67 $x $rbase rs ksf]
+set x [resistor RRS 6 57 $x $rbase rsd vss]
+set x [resistor RSK 2 68 $x $rbase ks vss]
 
 # tracks and port labels
 foreach net [array names span] {

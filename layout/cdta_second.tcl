@@ -74,13 +74,16 @@ proc free {x} {
     error "no free Metal4 column near $x"
 }
 
+# the upper resistor tier reaches the channel on Metal4 across the lower one
+set upper 0
+
 # drop a terminal at (x, y) on Metal3 to its net's track
 proc drop {net x y} {
     global track span columns
     set t $track($net)
-    if {$y < $t} {
+    if {$y < $t || $::upper} {
         via via3 $x $y
-        rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$t + 0.15}]
+        rect metal4 [expr {$x - 0.15}] [expr {min($y, $t) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $t) + 0.15}]
         via via3 $x $t
         lappend columns $x
     } else {
@@ -112,8 +115,8 @@ proc mos {type name nf w l x0 ybase gate drain source} {
     set cy [expr {$ybase + $w / 2.0}]
     place sg13_lv_${type} $name $p $cx $cy
     set yg [expr {$cy + $w / 2.0 + 0.22}]
-    set yd [expr {$cy + $w / 4.0}]
-    set ys [expr {$cy - $w / 4.0}]
+    set yd [expr {$cy - $w / 4.0}]
+    set ys [expr {$cy + $w / 4.0}]
     set left [expr {$cx - $nf * $fp / 2.0 - 0.15}]
     set zone [expr {$cx + $half + 0.6}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -145,6 +148,12 @@ proc resistor {name n l x0 ybase net1 net2} {
     dict set p w 0.5
     dict set p l $l
     dict set p bar 0
+    if {$::upper} {
+        for {set i 0} {$i < 100} {incr i} {
+            if {[clear [list [expr {$x0 + 0.6}] [expr {$x0 + 1.5 + ($n - 1) * 2.2 + 1.5}]]]} break
+            set x0 [expr {$x0 + 0.3}]
+        }
+    }
     set cy [expr {$ybase + $l / 2.0 + 1.1}]
     set yt [expr {$cy + $l / 2.0 + 0.24}]
     set yb [expr {$cy - $l / 2.0 - 0.24}]
@@ -228,9 +237,6 @@ foreach unit {A B B A A B B A} index {0 1 2 3 4 5 6 7} {
 }
 set ring_right [expr {$x + 0.4}]
 set x [expr {$ring_right + 1.0}]
-set x [mos nmos MIO 9 2 8 $x $nbase nb io vss]
-set x [mos nmos MIOC 8 2 2 $x $nbase pd oc io]
-set x [mos nmos MCP 8 2 8 $x $nbase nb vcr vss]
 set nright $x
 
 # guard ring around the tails and the pair, closed by the row's tie
@@ -244,17 +250,25 @@ foreach {x1 y1 x2 y2} [list \
 }
 tie 0 $nright -1.8
 
-# lower NMOS row: bias, level shift and the input side
+# middle NMOS row: copy cascode bias and the bias mirror
 set nlow [expr {$nbase - 6.5}]
 set x 0.0
+set x [mos nmos MIOC 8 2 2 $x $nlow pd oc io]
+set x [mos nmos MIO 9 2 8 $x $nlow nb io vss]
+set x [mos nmos MCP 8 2 8 $x $nlow nb vcr vss]
 set x [mos nmos MBC 1 2 8 $x $nlow ib ib nb]
 set x [mos nmos MB 10 2 8 $x $nlow nb nb vss]
+set x [mos nmos MBPC 4 2 2 $x $nlow ib pm pbc]
+tie 0 $x [expr {$nlow - 1.8}]
+
+# bottom NMOS row: level shift and the input side
+set nlow [expr {$nlow - 6.5}]
+set x 0.0
 set x [mos nmos MSK 16 2 8 $x $nlow ksf inp ks]
 set x [mos nmos MRS 6 2 8 $x $nlow rs rs rsd]
 set x [mos nmos MDI 1 1.5 8 $x $nlow inp inp vss]
 set x [mos nmos MDC 1 1.5 8 $x $nlow inp z vss]
 set x [mos nmos MBP 12 2 8 $x $nlow nb pbc vss]
-set x [mos nmos MBPC 4 2 2 $x $nlow ib pm pbc]
 tie 0 $x [expr {$nlow - 1.8}]
 
 # PMOS row, copy mirror interdigitated between dummies over the pair
@@ -343,11 +357,15 @@ set x [resistor RX 6 62.5 $x $rbase o oc]
 set x [resistor RS 1 13 $x $rbase s1 s2]
 set x [resistor RF 8 60.87 $x $rbase pd pdf]
 set x [resistor RB 10 52 $x $rbase rb vss]
+set x [resistor RN 6 48.67 $x $rbase rs ksf]
+set upper 1
+set rbase [expr {$rbase + 71.0}]
+set x [expr {$xb + 6.0}]
 set x [resistor RP 16 56.25 $x $rbase vdd pp]
 set x [resistor RPM 16 60.81 $x $rbase pm pmf]
-set x [resistor RN 6 48.67 $x $rbase rs ksf]
 set x [resistor RRS 6 57 $x $rbase rsd vss]
 set x [resistor RSK 2 68 $x $rbase ks vss]
+set upper 0
 
 # tracks and port labels
 foreach net [array names span] {

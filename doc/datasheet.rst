@@ -129,13 +129,15 @@ cdta_third    4.09 uA       1.17 uA       3.50
 Area
 ----
 
-The area is reported and not bound. The two drawn blocks, each with its capacitors, are
-first floorplans in a single row over a routing channel:
+The area is reported and not bound. Each drawn block includes its capacitors. In
+cdta_second, three NMOS rows sit below one routing channel and the PMOS row, the resistors
+and the MIM units above it, with the pair under the copy mirror. cdta_third is still a
+first floorplan in a single row over its channel.
 
 ============  ==============  ==================
 Block         Size            Area
 ============  ==============  ==================
-cdta_second   877 x 120 um    105,560 um2
+cdta_second   328 x 214 um    70,080 um2
 cdta_third    1736 x 97 um    168,650 um2
 ============  ==============  ==================
 

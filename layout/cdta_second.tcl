@@ -9,7 +9,7 @@ load cdta_second
 # channel tracks, one a net: nets held from vss below vdd, PMOS gates above it,
 # each group's quiet nets between shields of its own rail
 set nets {vss ib shield nb shield pdf shield pd shield z shield ksf it s1 s2 io inp ks rsd rs rb pbc fb out
-    vdd o vshield n1 vshield oc vshield vcr vshield pm vshield pmf pr psk pp p3 p4 po pf pw}
+    vdd o vshield shield n1 shield vshield oc vshield vcr vshield pm vshield pmf pr psk pp p3 p4 po pf pw}
 set pitch 0.7
 set i 0
 set shields {}
@@ -378,6 +378,11 @@ set right 0
 foreach net [array names span] {
     foreach x $span($net) { if {$x > $right} { set right $x } }
 }
+
+# n1 runs the whole channel between vss shields: its ground capacitance has to
+# follow the copy node's, or a supply edge reaches the output through the mirror
+rect metal3 0 [expr {$track(n1) - 0.15}] $right [expr {$track(n1) + 0.15}]
+
 foreach y $shields {
     rect metal3 -1.55 [expr {$y - 0.15}] [expr {$right + 0.4}] [expr {$y + 0.15}]
     via via3 -1.4 $y

@@ -137,7 +137,7 @@ first floorplan in a single row over its channel.
 ============  ==============  ==================
 Block         Size            Area
 ============  ==============  ==================
-cdta_second   328 x 214 um    70,080 um2
+cdta_second   328 x 215 um    70,540 um2
 cdta_third    1736 x 97 um    168,650 um2
 ============  ==============  ==================
 

@@ -136,7 +136,7 @@ first floorplans in a single row over a routing channel:
 Block         Size            Area
 ============  ==============  ==================
 cdta_second   877 x 120 um    105,560 um2
-cdta_third    1736 x 97 um    168,650 um2
+cdta_third    896 x 182 um    162,820 um2
 ============  ==============  ==================
 
 .. image:: cdta_second_layout.png

@@ -155,7 +155,7 @@ first floorplan in a single row over its channel.
 Block         Size            Area
 ============  ==============  ==================
 cdta_second   328 x 215 um    70,540 um2
-cdta_third    1736 x 97 um    168,650 um2
+cdta_third    896 x 182 um    162,820 um2
 ============  ==============  ==================
 
 .. image:: cdta_second_layout.png

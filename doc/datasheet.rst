@@ -148,8 +148,9 @@ Area
 
 The area is reported and not bound. Each drawn block includes its capacitors. In
 cdta_second, three NMOS rows sit below one routing channel and the PMOS row, the resistors
-and the MIM units above it, with the pair under the copy mirror. cdta_third is still a
-first floorplan in a single row over its channel.
+and the MIM units above it, with the pair under the copy mirror. In
+cdta_third, two device rows face each other across a split channel, with the capacitors
+above and below.
 
 ============  ==============  ==================
 Block         Size            Area

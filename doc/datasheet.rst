@@ -81,7 +81,7 @@ tau span on C/G, code 16 to 31         at most -25 %    -25.3 %         tt, seco
 tau span on C/G, code 16 to 0          at least 25 %    +224 %          tt, second       schematic
 Peaking-time span, code 16 to 31       at most -25 %    -18.5 % (open)  tt               schematic
 Peaking-time span, code 16 to 0        at least 25 %    +157 %          tt               schematic
-tau = C/G of cdta_second               0.30 to 0.62 us  0.372 us        tt               extracted
+tau = C/G of cdta_second               0.30 to 0.62 us  0.370 us        tt               extracted
 tau = C/G of cdta_third                0.30 to 0.62 us  0.356 us        tt               extracted
 Model against transistors              within 3 %       not built       none             model
 =====================================  ===============  ==============  ===============  ==========

@@ -32,7 +32,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took 7 min 53 s on 8 cores. The channel's figures are from the schematics. The two drawn
+took about 8 min on 8 cores. The channel's figures are from the schematics. The two drawn
 integrators are judged extracted in their own configurations, which both end in
 `SIGNOFF PASS`; inside the channel they are still simulated as schematics (see the pending
 list). There is no model yet.
@@ -54,8 +54,8 @@ list). There is no model yet.
 | integrator_loop_margin | at least 45 deg | 76.8 deg | ff_hot | schematic | met |
 | baseline_loop_margin | at least 45 deg | 88.8 deg | ff_hot | schematic | met |
 | startup_peak, after a supply ramp | 60 to 100 mV | 88.2 mV | ss_cold | schematic | met |
-| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.372 us | tt (to 0.378) | extracted | met |
-| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.356 us | tt (to 0.359) | extracted | met |
+| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.370 us | tt (to 0.377) | extracted | met |
+| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.356 us | tt (to 0.360) | extracted | met |
 | model_agreement | within 3 % | | | | model not built |
 | logic and flow rows | | | | | trim register not built |
 | baseline_level (own), mean and 3 sigma | within 10 % | 2.07 % | tt, 30 samples | schematic | met |

@@ -2,6 +2,8 @@
 
 SHELL := bash
 PYTHON ?= python3
+LAYOUTS := build/layout/cdta_second.gds build/layout/cdta_third.gds
+EXTRACTED := build/extracted/cdta_second.spice build/extracted/cdta_third.spice
 NETLIST_DIR := build/netlist
 
 SCHEMATICS := $(wildcard cells/*.sch)
@@ -28,7 +30,7 @@ CELLS := bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder
 CELL_NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: linear-range pulse signoff check
-linear-range: $(CELL_NETLISTS)
+linear-range: $(CELL_NETLISTS) $(EXTRACTED)
 	benches/run_tt.sh benches/blocks/transconductor.spice build/linear_range
 	grep '_idle_v = ' build/linear_range/run.log
 	PYTHONPATH=python $(PYTHON) -m cocshaper.linear_range build/linear_range
@@ -37,7 +39,7 @@ linear-range: $(CELL_NETLISTS)
 COMPRESSION_CORNERS := tt ss_cold ff_hot
 
 .PHONY: compression
-compression: $(CELL_NETLISTS)
+compression: $(CELL_NETLISTS) $(EXTRACTED)
 	@for corner in $(COMPRESSION_CORNERS); do \
 	    benches/run_corner.sh benches/blocks/compression.spice build/compression/$$corner $$corner || exit 1; \
 	    echo "== $$corner"; \
@@ -46,12 +48,19 @@ compression: $(CELL_NETLISTS)
 
 # idle supply current of each block at tt
 .PHONY: supply-split
-supply-split: $(CELL_NETLISTS)
+supply-split: $(CELL_NETLISTS) $(EXTRACTED)
 	benches/run_tt.sh benches/blocks/supply_split.spice build/supply_split
 	grep '_ua = ' build/supply_split/run.log
 
+# the two drawn integrators extracted (capacitance only) by the sign-off command's own
+# extractor, for the benches that run outside signoff
+.PHONY: extracted
+extracted: $(EXTRACTED)
+$(EXTRACTED) &: $(LAYOUTS)
+	signoff extract signoff/cocshaper.toml cdta_second cdta_third --out build/extract --to build/extracted
+
 # main job: 100 fC and 500 fC at tt, with a plot of the pulse
-pulse: $(CELL_NETLISTS)
+pulse: $(CELL_NETLISTS) $(EXTRACTED)
 	benches/run_tt.sh benches/plot/pulse_wave.spice build/pulse
 	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_pulse build/pulse build/pulse/pulse.png
 
@@ -74,7 +83,6 @@ crossings: $(CELL_NETLISTS)
 	benches/crossings/run.sh $(CROSSING_BENCHES)
 
 # the kit's LU.b and wide-metal spacing rules, measured on each drawn block
-LAYOUTS := build/layout/cdta_second.gds build/layout/cdta_third.gds
 .PHONY: rules
 rules: $(LAYOUTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.ihp_rules $(LAYOUTS)

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Runs one deck on the schematic netlists at tt, ss_cold or ff_hot, outside signoff.
+# Runs one deck at tt, ss_cold or ff_hot, outside signoff: the two drawn integrators from
+# their extracted netlists in build/extracted (make extracted), the rest from schematics.
 # usage: benches/run_corner.sh DECK OUTDIR CORNER
 set -euo pipefail
 
@@ -17,6 +18,13 @@ case $corner in
     *) echo "run_corner.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
+for cell in cdta_second cdta_third; do
+    if [ ! -s "$root/build/extracted/$cell.spice" ]; then
+        echo "run_corner.sh: build/extracted/$cell.spice is missing (make extracted)" >&2
+        exit 1
+    fi
+done
+
 rm -rf "$out"
 mkdir -p "$out"
 cp "$models/.spiceinit" "$out/"
@@ -26,11 +34,16 @@ cp "$models/.spiceinit" "$out/"
     echo ".lib $models/models/cornerMOSlv.lib $mos"
     echo ".lib $models/models/cornerRES.lib $res"
     echo ".lib $models/models/cornerCAP.lib $cap"
-    echo ".option method=gear reltol=1e-4"
+    # the extracted resistors are chains of segments: without a shunt their inner
+    # nodes make the operating point singular at code 31
+    echo ".option method=gear reltol=1e-4 rshunt=1e12"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
-    for cell in bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder; do
+    for cell in bias_dac cdta_input output_stage baseline_holder; do
         echo ".include $root/build/netlist/$cell.spice"
+    done
+    for cell in cdta_second cdta_third; do
+        echo ".include $root/build/extracted/$cell.spice"
     done
     echo ".include $root/spice/cocshaper.spice"
     echo ".include $root/$deck"

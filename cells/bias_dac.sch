@@ -26,8 +26,8 @@ T {PMOS stack current} 2700 570 0 0 0.25 0.25 {}
 T {holds the unit drains
 near the reference Vgs} -60 80 0 0 0.25 0.25 {}
 T {I_trim diode} 130 -250 0 0 0.25 0.25 {}
-T {it1, three
-unit tails} 330 -260 0 0 0.25 0.25 {}
+T {it1, three 3.2/4
+units, input faster} 330 -260 0 0 0.25 0.25 {}
 T {it2, one
 unit tail} 490 -260 0 0 0.25 0.25 {}
 T {it3, three
@@ -208,7 +208,7 @@ N 140 -90 660 -90 {lab=sum}
 N 180 -30 240 -30 {lab=sum}
 C {devices/capa.sym} 240 0 0 0 {name=CW1 value=20f m=1}
 C {devices/lab_pin.sym} 240 30 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -140 0 0 {name=MO1 w=2u l=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -140 0 0 {name=MO1 w=3.2u l=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 N 380 -170 380 -200 {lab=vdd}
 N 380 -140 400 -140 {lab=vdd}
 N 400 -140 400 -200 {lab=vdd}

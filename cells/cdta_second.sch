@@ -409,15 +409,15 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=MRD
 w=50u
 l=8u
-ng=1
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -80 -200 0 0 {name=RB
-value=270k
+value=224k
 w=0.5u
-l=520u
+l=430u
 b=0
 m=1
 model=rppd
@@ -464,10 +464,10 @@ T {MPR m=4: 0.9 uA keeps pd stiff
 for a fast power-up} 0 -640 0 0 0.25 0.25 {}
 T {MPRC: cascode, pd does
 not follow vdd} 0 -500 0 0 0.25 0.25 {}
-T {MRD 50/8: replica of a pair
-device at its idle density} -340 -330 0 0 0.25 0.25 {}
-T {RB 270 kOhm: 0.24 V
-of tail headroom} -340 -230 0 0 0.25 0.25 {}
+T {MRD 50/8 as five 10 um fingers,
+the pair's own: replica at its idle density} -340 -330 0 0 0.25 0.25 {}
+T {RB 224 kOhm: pd at 0.35 V,
+0.18 V of tail headroom} -340 -230 0 0 0.25 0.25 {}
 T {RF 250 kOhm, CF1 and CF2 5 pF each (4 units): with the gate of M2
 a corner near 40 kHz that settles within 40 us of power-up} 100 -130 0 0 0.25 0.25 {}
 
@@ -570,9 +570,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 800 330 0 0 {name=RS
-value=6.8k
+value=6.1k
 w=0.5u
-l=13u
+l=11.6u
 b=0
 m=1
 model=rppd
@@ -625,7 +625,7 @@ T {CB 100 fF: matches the ground
 capacitance of o, so a supply
 edge moves n1 and o alike} 800 -40 0 0 0.25 0.25 {}
 T {M1, M2 80/8: weak inversion} 660 130 0 0 0.25 0.25 {}
-T {RS 6.8 kOhm: gm Rs/2 near 0.15,
+T {RS 6.1 kOhm: gm Rs/2 near 0.15,
 light for the tau span} 840 230 0 0 0.25 0.25 {}
 T {MT1, MT2: half tails,
 MTD m=2: it is one unit tail} 660 520 0 0 0.25 0.25 {}

@@ -40,8 +40,8 @@ gain 3.16} 640 -300 0 0 0.25 0.25 {}
 T {MPKC 20u/1u
 cascode, keeps the gain flat
 as out swings 0.1 to 0.55 V} 640 -170 0 0 0.25 0.25 {}
-T {RL 1u/115u
-30 kOhm, 400 mV at 500 fC} 680 120 0 0 0.25 0.25 {}
+T {RL 1u/103u
+27 kOhm, 400 mV at 500 fC} 680 120 0 0 0.25 0.25 {}
 T {CL 20u/20u
 0.6 pF, output pole
 44 ns with the ADC} 840 120 0 0 0.25 0.25 {}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 240 -100 0 0 {name=l6 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 240 -20 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 660 80 0 0 {name=RL
 w=1u
-l=115u
+l=103u
 b=0
 m=1
 model=rppd

@@ -144,7 +144,7 @@ row upper
 chain RSK 0.5 192 8 ks vss
 chain RRS 0.5 342 16 rsd vss
 chain RN 0.5 292 14 rs ksf
-chain RB 0.5 520 22 rb vss
+chain RB 0.5 430 22 rb vss
 chain RS 1.5 5 2 s1 s2
 chain RF 0.5 487 22 pd pdf
 mos nmos MBC 2 8 1 ib ib nb
@@ -172,7 +172,7 @@ mos nmos DT1 8 8 1 vss vss vss
 
 # Lower row: bias, standing current of o, PMOS loads and copies
 row lower
-mos nmos MRD 25 8 2 pd pd rb
+mos nmos MRD 10 8 5 pd pd rb
 mos nmos MCP 2 8 8 vcr nb vss
 mos nmos MIO 2 8 26 io nb vss
 chain RPM 0.5 973 42 pm pmf

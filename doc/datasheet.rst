@@ -3,20 +3,21 @@ cocshaper datasheet
 
 cocshaper is a trimmable current-mode semi-Gaussian shaper for one readout channel of a
 radiation-detector front end on IHP SG13G2. It shapes 5 to 500 fC into a CR-(RC)^2 pulse that
-peaks 1.00 us after the charge and drives 403 mV at 500 fC into an ADC's 1 pF, on a baseline
+peaks 1.01 us after the charge and drives 399 mV at 500 fC into an ADC's 1 pF, on a baseline
 held at 100 mV.
 
 Every figure below is marked by its source: *schematic* (xschem netlists simulated in
 ngspice, with the kit's junction areas), *extracted* (a drawn and extracted layout) or
-*model* (the Verilog-A model, not built yet). The channel's figures are schematic. The
-second and third CDTAs are drawn, and their own time constants are also given extracted.
-Figures come from the run of ``make check`` recorded in the README, except where a make
-target is named.
+*model* (the Verilog-A model, not built yet). The second and third CDTAs are drawn, and
+every channel figure marked *extracted* was simulated with those two blocks extracted
+(capacitance only) and the other four from their schematics. Figures come from the run of
+``make check`` recorded in the README, except where a make target is named; the make targets
+use the same extracted netlists (``make extracted``).
 
 .. image:: pulse.png
 
-The plot comes from ``make pulse`` at tt, 1.2 V, 27 C, code 16 (copied from
-``build/pulse/pulse.png``).
+The plot comes from ``make pulse`` at tt, 1.2 V, 27 C, code 16, with the drawn blocks
+extracted (copied from ``build/pulse/pulse.png``).
 
 Ports
 -----
@@ -56,42 +57,42 @@ corners.
 =====================================  ===============  ==============  ===============  ==========
 Figure                                 Limit            Worst           Where            Source
 =====================================  ===============  ==============  ===============  ==========
-Peak at 100 fC                         72 to 88 mV      82.3 mV         tt               schematic
-Peak at 100 fC                         60 to 100 mV     87.6 mV         ss_cold          schematic
-Peaking time at 100 fC                 0.95 to 1.05 us  1.008 us        tt               schematic
-Peaking time at 100 fC                 0.80 to 1.25 us  1.001 us        ss_cold          schematic
-Peaking time, 30 mismatch samples      0.90 to 1.10 us  1.018 us        tt               schematic
-Peak at 500 fC                         none             403 mV          tt               schematic
-Peaking time after trim, 27 C          0.97 to 1.03 us  1.007 us        tt               schematic
-Peaking drift, -20 to 85 C             within 20 %      +15.3 %         tt at 85 C       schematic
-INL, 5 to 500 fC                       at most 1 %      0.51 %          ss_cold          schematic
-Dynamic range, .noise                  at least 46 dB   46.73 dB        tt               schematic
-Output noise, 1 kHz to 100 MHz         none             1.87 mV rms     tt               schematic
-Baseline offset, sigma                 at most 3.33 %   0.65 %          tt, 30 samples   schematic
-Baseline, mean and 3 sigma             within 10 %      2.1 %           tt, 30 samples   schematic
-Baseline at each corner                within 3.33 %    -1.17 %         ff_hot           schematic
-Supply power at 1.2 V                  at most 150 uW   110.1 uW        tt               schematic
-Input loop phase margin                at least 45 deg  49.8 deg        ss_cold, 20 uA   schematic
-Integrator loop phase margin           at least 45 deg  76.8 deg        ff_hot           schematic
-Holder loop phase margin               at least 45 deg  88.8 deg        ff_hot           schematic
-Peak after a supply ramp               60 to 100 mV     88.2 mV         ss_cold          schematic
-Baseline after a supply ramp           within 1 %       +0.29 %         ss_cold          schematic
-Output step for a 20 mV supply step    at most 1 %      0.92 %          ss_cold          schematic
-tau span on C/G, code 16 to 31         at most -25 %    -25.3 %         tt, second       schematic
-tau span on C/G, code 16 to 0          at least 25 %    +224 %          tt, second       schematic
-Peaking-time span, code 16 to 31       at most -25 %    -18.5 % (open)  tt               schematic
-Peaking-time span, code 16 to 0        at least 25 %    +157 %          tt               schematic
-tau = C/G of cdta_second               0.30 to 0.62 us  0.370 us        tt               extracted
-tau = C/G of cdta_third                0.30 to 0.62 us  0.356 us        tt               extracted
+Peak at 100 fC                         72 to 88 mV      81.9 mV         tt               extracted
+Peak at 100 fC                         60 to 100 mV     86.9 mV         ss_cold          extracted
+Peaking time at 100 fC                 0.95 to 1.05 us  1.012 us        tt               extracted
+Peaking time at 100 fC                 0.80 to 1.25 us  0.997 us        ss_cold          extracted
+Peaking time, 30 mismatch samples      0.90 to 1.10 us  1.024 us        tt               extracted
+Peak at 500 fC                         none             399 mV          tt               extracted
+Peaking time after trim, 27 C          0.97 to 1.03 us  1.012 us        tt               extracted
+Peaking drift, -20 to 85 C             within 20 %      +15.1 %         tt at 85 C       extracted
+INL, 5 to 500 fC                       at most 1 %      0.74 %          ff_hot           extracted
+Dynamic range, .noise                  at least 46 dB   47.44 dB        tt               extracted
+Output noise, 1 kHz to 100 MHz         none             1.71 mV rms     tt               extracted
+Baseline offset, sigma                 at most 3.33 %   0.67 %          tt, 30 samples   extracted
+Baseline, mean and 3 sigma             within 10 %      2.1 %           tt, 30 samples   extracted
+Baseline at each corner                within 3.33 %    -1.21 %         ff_hot           extracted
+Supply power at 1.2 V                  at most 150 uW   122.5 uW        tt               extracted
+Input loop phase margin                at least 45 deg  49.8 deg        ss_cold, 20 uA   extracted
+Integrator loop phase margin           at least 45 deg  71.8 deg        ff_hot           extracted
+Holder loop phase margin               at least 45 deg  88.9 deg        ff_hot           extracted
+Peak after a supply ramp               60 to 100 mV     87.5 mV         ss_cold          extracted
+Baseline after a supply ramp           within 1 %       +0.27 %         ss_cold          extracted
+Output step for a 20 mV supply step    at most 1 %      1.22 % (open)   ss_cold          extracted
+tau span on C/G, code 16 to 31         at most -25 %    -25.6 %         tt, second       extracted
+tau span on C/G, code 16 to 0          at least 25 %    +226 %          tt, second       extracted
+Peaking-time span, code 16 to 31       at most -25 %    -16.8 % (open)  tt               extracted
+Peaking-time span, code 16 to 0        at least 25 %    +140 %          tt               extracted
+tau = C/G of cdta_second               0.30 to 0.62 us  TAU2S           tt               extracted
+tau = C/G of cdta_third                0.30 to 0.62 us  TAU3S           tt               extracted
 Model against transistors              within 3 %       not built       none             model
 =====================================  ===============  ==============  ===============  ==========
 
-The stretch rows gate nothing: the INL reaches 0.51 % at ss_cold against 0.5 %, and the
-dynamic range 46.73 dB against 52 dB. The peaking-time span at code 31 is open: the time
-constants span more than 25 %, but about 0.2 us of pole delay does not scale with the code
-(see the design notes). With both drawn blocks extracted inside the channel, the peaking time
-at code 16 rises to 1.086 us at tt and the supply step to 1.2 to 1.5 %, so the channel's rows
-are still judged with these two blocks as schematics.
+The stretch rows gate nothing: the INL reaches 0.74 % at ff_hot against 0.5 %, and the
+dynamic range 47.44 dB against 52 dB. Two own rows are open. The peaking-time span at code 31:
+the time constants span more than 25 %, but about 0.2 us of pole delay does not scale with the
+code. The output step for a 20 mV supply step: 0.83 % at ss_cold on the schematics, but 0.96
+to 1.22 % with the drawn blocks extracted, whose copy nodes' wiring lets the supply edge
+through (see the design notes).
 
 Supply current by block
 -----------------------
@@ -102,13 +103,13 @@ currents that it sources into the three transconductors.
 ================  =========
 Block             Current
 ================  =========
-bias_dac          34.0 uA
-cdta_input        25.2 uA
+bias_dac          39.1 uA
+cdta_input        29.9 uA
 cdta_second       9.1 uA
 cdta_third        16.6 uA
-output_stage      5.8 uA
+output_stage      6.3 uA
 baseline_holder   1.1 uA
-total             91.8 uA
+total             102.1 uA
 ================  =========
 
 Linear range
@@ -121,9 +122,9 @@ from ``make linear-range`` at tt.
 ============  ============  ============  ======
 Stage         Linear range  Peak, 500 fC  Ratio
 ============  ============  ============  ======
-cdta_input    2.88 uA       1.08 uA       2.66
+cdta_input    4.93 uA       1.08 uA       4.56
 cdta_second   1.30 uA       0.40 uA       3.25
-cdta_third    4.09 uA       1.17 uA       3.50
+cdta_third    4.12 uA       1.17 uA       3.52
 ============  ============  ============  ======
 
 Compression
@@ -133,14 +134,14 @@ Each stage's gain at its own 500 fC peak against its gain at 10 fC, from ``make 
 (positive is compression). The first stage's output peak grows at 500 fC, because the input
 time constant falls from about 15 ns idle to 5 ns as the cascode carries 20 uA, so its first
 peak is less smoothed. The later stages integrate that charge, and the channel's INL stays at
-0.42 to 0.51 %.
+0.52 to 0.74 %.
 
 ============  =======  =======  =======
 Stage         tt       ss_cold  ff_hot
 ============  =======  =======  =======
-cdta_input    -2.9 %   -2.4 %   -3.6 %
-cdta_second   +0.27 %  +0.51 %  -0.04 %
-cdta_third    +0.49 %  +0.51 %  +0.86 %
+cdta_input    -3.9 %   -3.3 %   -4.7 %
+cdta_second   -0.22 %  +0.17 %  -0.65 %
+cdta_third    +0.48 %  +0.51 %  +0.91 %
 ============  =======  =======  =======
 
 Area
@@ -156,7 +157,7 @@ above and below.
 Block         Size            Area
 ============  ==============  ==================
 cdta_second   328 x 215 um    70,540 um2
-cdta_third    896 x 182 um    162,820 um2
+cdta_third    922 x 182 um    167,390 um2
 ============  ==============  ==================
 
 .. image:: cdta_second_layout.png

@@ -6,8 +6,8 @@ requirements and the plan without simulation, and once by running the first cut 
 transistors. The tables keep each finding that held, what was done about it, and the bench,
 row or test that covers it. Findings R1 to R10 come from the first review, S1 to S4 from the
 second, F1 to F8 and B1 to B4 from the third. The status column gives the state after the last
-whole run recorded in the README (``make check`` on the schematic netlists at tt, ss_cold and
-ff_hot).
+whole run recorded in the README (``make check`` at tt, ss_cold and ff_hot, with the second
+and third stages extracted from their layouts and the other blocks from their schematics).
 
 First review
 ------------
@@ -168,14 +168,15 @@ plan was worked by hand (B1 to B4).
      - A slow baseline holder around the output stage removes every static offset at ``out``.
      - ``pulse`` (baseline_offset, baseline_level, baseline_level_corners), ``loop``
        (baseline_loop_margin), ``startup``
-     - met: sigma 0.65 %, 3 sigma 2.1 %, -1.2 to +0.2 % at the corners, holder margin 89 deg
+     - met: sigma 0.67 %, 3 sigma 2.1 %, -1.2 to +0.2 % at the corners, holder margin 89 deg
    * - F2
      - A 20 mV supply step at idle moves ``out`` by 93 to 110 mV, because each pair's
        reference followed vdd and z followed the reference.
      - serious
      - Every z rests at a reference referred to vss, and sources into z are cascoded.
      - ``supply`` (own row supply_step, every corner)
-     - met, 0.79 to 0.92 %
+     - open: 0.96 to 1.22 % with the drawn blocks extracted (0.83 % at ss_cold on the
+       schematics); pending with six attempts recorded in the design notes
    * - F3
      - 500 fC peaks at 355 mV against 5 x 80.1 mV, and the INL is 1.7 to 2.1 %, because the
        copy nodes stood at 0.16 uA and carried seven times that at the peak.
@@ -183,7 +184,7 @@ plan was worked by hand (B1 to B4).
      - Copy nodes stand at 1.5 times their stage's peak, copies are cascoded to matched drain
        voltages, and each standing current is sunk at the next stage's input.
      - ``linearity`` (inl), ``pulse`` (peak500_mv), ``make compression``
-     - met: INL 0.42 to 0.51 %, 403 mV at 500 fC at tt
+     - met: INL 0.52 to 0.74 %, 399 mV at 500 fC at tt
    * - F4
      - At ss_cold the input loop has no gain with 20 uA, because the 15.6 kOhm cascode
        degeneration drops 0.31 V.
@@ -197,7 +198,7 @@ plan was worked by hand (B1 to B4).
      - moderate
      - The span is judged on tau from a block bench, and on the peaking time.
      - ``integrator_second``, ``integrator_third`` (tau span rows), ``trim`` (span rows)
-     - tau span met at tt (-25.3 and -26.6 %), peaking-time span open (-18.4 %)
+     - tau span met at tt (-25.6 and -26.4 %), peaking-time span open (-16.8 %)
    * - F6
      - The leaf schematics were typed out by a script as a grid of symbols and labels.
      - serious
@@ -209,27 +210,27 @@ plan was worked by hand (B1 to B4).
      - moderate
      - Target 47 dB, holder and standing currents budgeted under 0.4 mV together.
      - ``noise`` (dynamic_range)
-     - met at 46.7 dB, short of the 47 dB target
+     - met at 47.4 dB, the 47 dB target too
    * - F8
      - Matched devices of w = 0.25 um with m = 9 share one width draw, which triples their
        simulated mismatch.
      - moderate
      - Matched devices are at least 1 um wide.
      - ``pulse`` under 30 samples
-     - fixed, baseline sigma 0.65 %
+     - fixed, baseline sigma 0.67 %
    * - B1
      - From a supply ramp the holder's capacitor starts at one end of its range, and a holder
        crossing at 1 kHz needs about 1 ms to settle.
      - serious
      - The holder comes out of a ramp on its own and quickly.
      - ``startup`` (startup_peak, own row startup_baseline)
-     - met: baseline within 0.3 %, peak 75 to 89 mV
+     - met: baseline within 0.3 %, peak 74 to 88 mV
    * - B2
      - With gm Rs/2 = 0.5 and N0 = 8, code 31 reaches only -24 to -26 % of tau.
      - serious
      - Lighter degeneration.
      - ``integrator_second``, ``integrator_third``, ``trim``, ``drift``
-     - met at tt (-25.3 and -26.6 % of tau)
+     - met at tt (-25.6 and -26.4 % of tau)
    * - B3
      - Read against the V_bl node, level_pct sees only the holder's offset.
      - serious
@@ -246,4 +247,4 @@ plan was worked by hand (B1 to B4).
        1.6 uA); it is as quiet as a fixed sink of that current, and a fixed sink beside it
        would have left too little for the holder at ss_cold under mismatch.
      - ``power``, ``noise``, ``pulse``
-     - fixed: 1.2 and 0.8 uA sinks at the stage inputs, 110 uW at tt
+     - fixed: 1.2 and 0.8 uA sinks at the stage inputs, 122 uW at tt

@@ -82,8 +82,8 @@ tau span on C/G, code 16 to 31         at most -25 %    -25.6 %         tt, seco
 tau span on C/G, code 16 to 0          at least 25 %    +226 %          tt, second       extracted
 Peaking-time span, code 16 to 31       at most -25 %    -16.8 % (open)  tt               extracted
 Peaking-time span, code 16 to 0        at least 25 %    +140 %          tt               extracted
-tau = C/G of cdta_second               0.30 to 0.62 us  TAU2S           tt               extracted
-tau = C/G of cdta_third                0.30 to 0.62 us  TAU3S           tt               extracted
+tau = C/G of cdta_second               0.30 to 0.62 us  0.367 us        tt               extracted
+tau = C/G of cdta_third                0.30 to 0.62 us  0.355 us        tt               extracted
 Model against transistors              within 3 %       not built       none             model
 =====================================  ===============  ==============  ===============  ==========
 

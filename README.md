@@ -32,7 +32,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took about CI_MIN min on 8 cores. Every channel bench simulates the two drawn integrators,
+took about 24 min on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
 are also judged alone in their own configurations. There is no model yet.
@@ -54,8 +54,8 @@ are also judged alone in their own configurations. There is no model yet.
 | integrator_loop_margin | at least 45 deg | 71.8 deg | ff_hot | extracted | met |
 | baseline_loop_margin | at least 45 deg | 88.9 deg | ff_hot | extracted | met |
 | startup_peak, after a supply ramp | 60 to 100 mV | 87.5 mV | ss_cold | extracted | met |
-| integrator_tau, cdta_second | 0.30 to 0.62 us | TAU2 | extracted | met |
-| integrator_tau, cdta_third | 0.30 to 0.62 us | TAU3 | extracted | met |
+| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.367 us | tt (to 0.372) | extracted | met |
+| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.355 us | tt (to 0.359) | extracted | met |
 | model_agreement | within 3 % | | | | model not built |
 | logic and flow rows | | | | | trim register not built |
 | baseline_level (own), mean and 3 sigma | within 10 % | 2.13 % | tt, 30 samples | extracted | met |

@@ -116,3 +116,15 @@ build/layout/cdta_third.gds: layout/cdta_third.tcl layout/add_extblock.py
 	mkdir -p build/layout/cdta_third
 	cd build/layout/cdta_third && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_third.tcl > magic.log 2>&1
 	$(PYTHON) layout/add_extblock.py build/layout/cdta_third/cdta_third.gds $@
+
+# trim register through the stock OpenROAD flow, routed figures at slow and fast
+.PHONY: flow flow-plot
+flow:
+	PYTHONPATH=python $(PYTHON) -m cocshaper.flow
+
+# picture of the routed register for the datasheet, committed with this rule
+FLOW_GDS := build/flow/results/ihp-sg13g2/trim_reg/base/6_final.gds
+
+flow-plot:
+	test -f $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON) layout/plot_layout.py $(FLOW_GDS) doc/trim_reg_layout.png 600

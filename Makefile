@@ -116,3 +116,35 @@ build/layout/cdta_third.gds: layout/cdta_third.tcl layout/add_extblock.py
 	mkdir -p build/layout/cdta_third
 	cd build/layout/cdta_third && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/cdta_third.tcl > magic.log 2>&1
 	$(PYTHON) layout/add_extblock.py build/layout/cdta_third/cdta_third.gds $@
+
+# datasheet figures from transistor runs, outside CI; the PNGs are committed with this rule
+# The decks include $ROOT paths, which ngspice takes from the environment.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_LINEARITY := $(PLOT_CORNERS:%=build/plots/linearity_%/run.log)
+PLOT_FIGURES := doc/pulse_charges.png doc/peak_vs_charge.png doc/noise_spectrum.png
+
+.PHONY: plots area
+plots: $(PLOT_FIGURES)
+
+build/plots/pulse/run.log: benches/plot/pulse_charges.spice $(CELL_NETLISTS) $(EXTRACTED)
+	ROOT=$(CURDIR) benches/run_corner.sh $< $(@D) tt
+
+build/plots/noise/run.log: benches/plot/noise_spectrum.spice benches/noise.spice $(CELL_NETLISTS) $(EXTRACTED)
+	ROOT=$(CURDIR) benches/run_corner.sh $< $(@D) tt
+
+build/plots/linearity_%/run.log: benches/linearity.spice $(CELL_NETLISTS) $(EXTRACTED)
+	ROOT=$(CURDIR) benches/run_corner.sh $< $(@D) $*
+
+doc/pulse_charges.png: build/plots/pulse/run.log python/cocshaper/plot_figures.py
+	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures pulse $(<D) $@
+
+doc/peak_vs_charge.png: $(PLOT_LINEARITY) python/cocshaper/plot_figures.py python/cocshaper/inl.py
+	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures linearity $@ \
+	    $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/linearity_$(corner))
+
+doc/noise_spectrum.png: build/plots/noise/run.log python/cocshaper/plot_figures.py
+	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures noise $(<D) $@
+
+# area of each block and of the channel, the undrawn blocks estimated from their devices
+area: $(CELL_NETLISTS) $(LAYOUTS)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.area $(NETLIST_DIR) build/layout

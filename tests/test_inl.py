@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from cocshaper import inl
-from cocshaper.inl import InlError, inl_percent, read_points
+from cocshaper.inl import InlError, deviations, inl_percent, read_points
 
 CASES = Path(__file__).parent / "cases"
 CHARGES_FC = [5, 10, 20, 50, 100, 200, 300, 400, 500]
@@ -41,6 +41,15 @@ def test_bump_down():
     inl_pct, worst = inl_percent(line_with({100: -2.0}))
     assert inl_pct == pytest.approx(INL_BUMP_DOWN, rel=1e-6)
     assert worst == 100
+
+
+def test_deviations_keep_sign_and_order():
+    charges, shares = deviations(list(reversed(line_with({100: 2.0}))))
+    assert list(charges) == CHARGES_FC
+    assert shares[CHARGES_FC.index(100)] == pytest.approx(INL_BUMP_UP, rel=1e-6)
+    assert sum(shares) == pytest.approx(0.0, abs=1e-9)
+    _, shares = deviations(line_with({100: -2.0}))
+    assert shares[CHARGES_FC.index(100)] == pytest.approx(-INL_BUMP_DOWN, rel=1e-6)
 
 
 @pytest.mark.parametrize("bumps, worst_charge", [

@@ -31,8 +31,8 @@ def read_points(text):
     return points
 
 
-def inl_percent(points):
-    """Return (inl_pct, worst_charge) of a least-squares line through the points."""
+def deviations(points):
+    """Return (charges, deviation_pct) from a least-squares line, as shares of full scale."""
     points = sorted(points)
     if len(points) < MIN_POINTS:
         raise InlError(f"need at least {MIN_POINTS} points, got {len(points)}")
@@ -52,9 +52,16 @@ def inl_percent(points):
     if not full_scale > 0:
         raise InlError(f"full scale {full_scale:g} is not positive")
 
+    return charges, 100.0 * residuals / full_scale
+
+
+def inl_percent(points):
+    """Return (inl_pct, worst_charge) of a least-squares line through the points."""
+    charges, shares = deviations(points)
+
     # np.argmax takes the first of equal maxima, so a tie goes to the lower charge
-    worst = int(np.argmax(np.abs(residuals)))
-    return 100.0 * abs(residuals[worst]) / full_scale, float(charges[worst])
+    worst = int(np.argmax(np.abs(shares)))
+    return float(abs(shares[worst])), float(charges[worst])
 
 
 def main(environ=None):

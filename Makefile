@@ -87,6 +87,12 @@ crossings: $(CELL_NETLISTS)
 rules: $(LAYOUTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.ihp_rules $(LAYOUTS)
 
+# the trim register's Icarus testbenches, outside signoff
+.PHONY: logic
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic PYTHONPATH=python $(PYTHON) -m cocshaper.logic
+
 # baseline offset from threshold mismatch, device by device, at tt
 .PHONY: offset-sensitivity
 offset-sensitivity: $(CELL_NETLISTS)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cocshaper import trim
-from cocshaper.trim import TrimError, choose_code, fit, parse_figure
+from cocshaper.trim import TrimError, check_register, choose_code, fit, parse_figure
 
 CASES = Path(__file__).parent / "cases"
 US = 1e-6
@@ -24,11 +24,17 @@ def reference_us(code):
     return (A_REF + B_REF / (4 + code)) / US
 
 
+def register_lines(code):
+    return (f"reset_code = 16\nloaded_code = {code}\ntrim_level_error_mv = 0\n"
+            f"readback_code = {code}\n")
+
+
 def fake_simulator(curve_us, calls=None):
     def simulate(code):
         if calls is not None:
             calls.append(code)
-        return f"No. of Data Rows : 2043\npeaking_us = {curve_us(code):.6e}\n"
+        return (f"No. of Data Rows : 2043\npeaking_us = {curve_us(code):.6e}\n"
+                + register_lines(code))
     return simulate
 
 
@@ -205,7 +211,7 @@ def test_procedure_runs_at_most_four_at_once(capsys):
         time.sleep(0.05)
         with lock:
             running.remove(code)
-        return f"peaking_us = {reference_us(code):.6e}\n"
+        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
 
     status, _, _ = run_main(capsys, simulate)
     assert status == 0
@@ -221,8 +227,8 @@ def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
 
     def simulate(code):
         if code == bad_code:
-            return bad_text
-        return f"peaking_us = {reference_us(code):.6e}\n"
+            return bad_text + register_lines(code)
+        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
 
     status, out, err = run_main(capsys, simulate)
     assert status == 1
@@ -235,7 +241,7 @@ def test_procedure_fails_on_missing_measurement(capsys):
     def simulate(code):
         if code == 19:
             raise TrimError("code 19: ngspice exited with 1")
-        return f"peaking_us = {0.3 + 16 / (4 + code):.6e}\n"
+        return f"peaking_us = {0.3 + 16 / (4 + code):.6e}\n" + register_lines(code)
 
     status, out, err = run_main(capsys, simulate, corner="ff_hot")
     assert status == 1
@@ -256,6 +262,45 @@ def test_procedure_fails_on_non_positive_time(capsys):
     assert len(err) == 1
 
 
+# Register checks
+
+def test_check_register_reads_ngspice_log():
+    # tail of the code 8 run at tt, with the pins driven by the register
+    check_register((CASES / "trim_register_ok.log").read_text(), 8)
+
+
+@pytest.mark.parametrize("line, value", [
+    ("reset_code", "31"), ("reset_code", "0"), ("loaded_code", "16"), ("loaded_code", "9"),
+    ("readback_code", "0"), ("readback_code", "4"), ("trim_level_error_mv", "1.5"),
+    ("trim_level_error_mv", "-0.1"), ("trim_level_error_mv", "nan"),
+])
+def test_check_register_rejects_wrong_value(line, value):
+    lines = register_lines(8).splitlines()
+    text = "\n".join(f"{line} = {value}" if entry.startswith(line + " ") else entry
+                     for entry in lines)
+    with pytest.raises(ValueError):
+        check_register(text, 8)
+
+
+@pytest.mark.parametrize("missing", ["reset_code", "loaded_code", "readback_code",
+                                     "trim_level_error_mv"])
+def test_check_register_rejects_missing_line(missing):
+    text = "\n".join(entry for entry in register_lines(8).splitlines()
+                     if not entry.startswith(missing + " "))
+    with pytest.raises(ValueError):
+        check_register(text, 8)
+
+
+def test_procedure_fails_when_register_keeps_reset_code(capsys):
+    def simulate(code):
+        return f"peaking_us = {reference_us(16):.6e}\n" + register_lines(16)
+
+    status, out, err = run_main(capsys, simulate)
+    assert status == 1
+    assert out == []
+    assert "loaded_code = 16, expected" in err[0]
+
+
 def test_procedure_needs_corner(capsys):
     status = trim.main(simulate=fake_simulator(reference_us), environ={})
     assert status == 1
@@ -273,6 +318,10 @@ if {fail}:
     sys.exit(1)
 time.sleep({delay})
 print("peaking_us = %.6e" % (0.2 + 16 / (4 + code)))
+print("reset_code = 16")
+print("loaded_code = %d" % code)
+print("readback_code = %d" % code)
+print("trim_level_error_mv = 0")
 """
 
 
@@ -282,7 +331,8 @@ def install_fake_ngspice(tmp_path, monkeypatch, fail=False, delay=0.0):
     script = bin_dir / "ngspice"
     script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE.format(fail=fail, delay=delay))
     script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{Path(shutil.which('sh')).parent}")
+    tools = {Path(shutil.which(tool)).parent for tool in ("sh", "iverilog")}
+    monkeypatch.setenv("PATH", ":".join([str(bin_dir)] + sorted(map(str, tools))))
 
 
 def signoff_environ(tmp_path, corner="ss_cold"):
@@ -310,6 +360,7 @@ def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
         f".include {tmp_path}/cells.spice\n"
         f".include {root}/spice/cocshaper.spice\n"
         ".param trimcode = 8\n"
+        f'.model trim_register d_cosim simulation="ivlng" sim_args=["{work}/trim_reg.vvp"]\n'
         f".include {root}/benches/include/pulse_tb.spice\n"
         ".end\n"
     )
@@ -317,6 +368,7 @@ def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
         "trim_code08.log", "trim_code08.spice",
         "trim_code16.log", "trim_code16.spice",
         "trim_code24.log", "trim_code24.spice",
+        "trim_reg.compile.log", "trim_reg.vvp",
     ]
     assert "peaking_us = 1.533333e+00" in (work / "trim_code08.log").read_text()
 
@@ -339,6 +391,16 @@ def test_runner_fails_on_timeout(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert out == ""
     assert "timed out" in err
+
+
+def test_runner_fails_without_icarus(tmp_path, monkeypatch, capsys):
+    install_fake_ngspice(tmp_path, monkeypatch)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    status = trim.main(environ=signoff_environ(tmp_path))
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert out == ""
+    assert "iverilog not found" in err
 
 
 def test_runner_needs_environment(capsys):

@@ -3,6 +3,8 @@
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +20,10 @@ SPAN_CODES = (0, 16, 31)
 SPAN_CORNER = "tt"
 MAX_PARALLEL = 4
 TIMEOUT_S = 600
+RESET_CODE = 16
+LEVEL_ERROR_MV = 1.0
+REGISTER_SOURCES = ("benches/logic/trim_reg_cosim.sv", "rtl/trim_reg.sv")
+REGISTER_IMAGE = "trim_reg.vvp"
 
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 
@@ -104,7 +110,7 @@ def parse_figure(text, name):
 
 # Simulation
 
-def deck_text(code, header, netlist, root=None):
+def deck_text(code, header, netlist, register, root=None):
     root = Path(PROJECT_ROOT if root is None else root)
     lines = [
         f"* cocshaper trim point, code {code}",
@@ -112,10 +118,31 @@ def deck_text(code, header, netlist, root=None):
         f".include {netlist}",
         f".include {root / 'spice' / 'cocshaper.spice'}",
         f".param trimcode = {code}",
+        f'.model trim_register d_cosim simulation="ivlng" sim_args=["{register}"]',
         f".include {root / 'benches' / 'include' / 'pulse_tb.spice'}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def compile_register(workdir, root=None):
+    """Compile the trim register for d_cosim into workdir; return the image's path."""
+    root = Path(PROJECT_ROOT if root is None else root)
+    image = Path(workdir) / REGISTER_IMAGE
+    log = Path(workdir) / "trim_reg.compile.log"
+    if shutil.which("iverilog") is None:
+        raise TrimError("iverilog not found")
+    command = ["iverilog", "-g2012", "-Wall", "-s", "trim_reg_cosim", "-o", str(image)]
+    command += [str(root / source) for source in REGISTER_SOURCES]
+    with open(log, "w") as log_file:
+        try:
+            result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=log_file,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise TrimError(f"iverilog timed out, see {log}") from None
+    if result.returncode != 0:
+        raise TrimError(f"iverilog exited with {result.returncode}, see {log}")
+    return image
 
 
 def ngspice_runner(header, netlist, workdir):
@@ -124,11 +151,12 @@ def ngspice_runner(header, netlist, workdir):
     netlist = os.path.abspath(netlist)
     workdir = Path(os.path.abspath(workdir))
     workdir.mkdir(parents=True, exist_ok=True)
+    register = compile_register(workdir)
 
     def simulate(code):
         deck = workdir / f"trim_code{code:02d}.spice"
         log = workdir / f"trim_code{code:02d}.log"
-        deck.write_text(deck_text(code, header, netlist))
+        deck.write_text(deck_text(code, header, netlist, register))
 
         try:
             run_batch(deck, workdir, log, TIMEOUT_S)
@@ -139,9 +167,22 @@ def ngspice_runner(header, netlist, workdir):
     return simulate
 
 
+def check_register(text, code):
+    """The register must have reset, loaded the code, read it back and driven rail levels."""
+    expected = {"reset_code": RESET_CODE, "loaded_code": code, "readback_code": code}
+    for name, wanted in expected.items():
+        seen = parse_figure(text, name)
+        if seen != wanted:
+            raise ValueError(f"{name} = {seen:g}, expected {wanted}")
+    error = parse_figure(text, "trim_level_error_mv")
+    if not 0 <= error <= LEVEL_ERROR_MV:
+        raise ValueError(f"trim levels {error:g} mV off the rails")
+
+
 def measure(simulate, code):
     text = simulate(code)
     try:
+        check_register(text, code)
         value = parse_figure(text, "peaking_us")
     except ValueError as error:
         raise TrimError(f"code {code}: {error}") from None

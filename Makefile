@@ -166,3 +166,16 @@ doc/noise_spectrum.png: build/plots/noise/run.log python/cocshaper/plot_figures.
 # area of each block and of the channel, the undrawn blocks estimated from their devices
 area: $(CELL_NETLISTS) $(LAYOUTS)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.area $(NETLIST_DIR) build/layout
+
+# records too long for the sign-off run, made with the Verilog-A model; the model takes its
+# parameters from the same block benches as the model bench, at each corner (and code)
+.PHONY: model-records
+MODEL_RECORDS := build/records/inl.csv build/records/codes.csv build/records/train.csv
+
+model-records: $(MODEL_RECORDS) doc/peaking_vs_code.png
+
+build/records/%.csv: model/cocshaper.va python/cocshaper/model.py python/cocshaper/records.py $(CELL_NETLISTS) $(EXTRACTED)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.records $* build/records
+
+doc/peaking_vs_code.png: build/records/codes.csv python/cocshaper/plot_figures.py
+	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures codes $< $@

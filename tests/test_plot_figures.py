@@ -55,3 +55,33 @@ def test_figure():
     for text in ("", "noise_rms_mv = 1\nnoise_rms_mv = 2\n", "noise_rms_mv = nan\n"):
         with pytest.raises(FigureError):
             read_figure(text, "noise_rms_mv")
+
+
+# Peaking time against the code
+
+def codes_table(tmp_path, rows=None):
+    rows = rows if rows is not None else [
+        (corner, code, 1.0 + 0.01 * (16 - code)) for corner in ("tt", "ss_cold", "ff_hot")
+        for code in range(32)]
+    path = tmp_path / "codes.csv"
+    path.write_text("corner,code,peaking_us\n" + "".join(f"{c},{k},{v}\n" for c, k, v in rows))
+    return path
+
+
+def test_codes_by_corner_and_code(tmp_path):
+    from cocshaper.plot_figures import read_codes
+    times = read_codes(codes_table(tmp_path))
+    assert times["ss_cold"][0] == pytest.approx(1.16)
+    assert times["ff_hot"][31] == pytest.approx(0.85)
+    assert len(times["tt"]) == 32
+
+
+def test_codes_with_a_missing_code_or_garbled_value_fail(tmp_path):
+    from cocshaper.plot_figures import read_codes
+    rows = [(corner, code, 1.0) for corner in ("tt", "ss_cold", "ff_hot") for code in range(32)]
+    with pytest.raises(FigureError):
+        read_codes(codes_table(tmp_path, rows[:-1]))
+    with pytest.raises(FigureError):
+        read_codes(codes_table(tmp_path, rows[:5] + [("tt", 5, "1,0")] + rows[6:]))
+    with pytest.raises(FigureError):
+        read_codes(tmp_path / "absent.csv")

@@ -1,5 +1,6 @@
-"""Datasheet figures from the transistor runs of make plots."""
+"""Datasheet figures from the transistor runs of make plots and the model's records."""
 
+import csv
 import math
 import re
 import sys
@@ -202,11 +203,58 @@ def plot_noise(run, output):
             f"noise_density_max_nv = {density[top] * 1e9:.1f} at {frequency[top]:.3g} Hz"]
 
 
+# Peaking time against the code, from the model's record
+
+def read_codes(path):
+    """corner -> 32 peaking times (us) by code, from the codes record's table."""
+    try:
+        with open(path, newline="") as table:
+            rows = list(csv.DictReader(table))
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}") from None
+    times = {}
+    for row in rows:
+        if None in row or None in row.values():
+            raise FigureError(f"{path}: row of the wrong width {row}")
+        try:
+            corner, code, value = row["corner"], int(row["code"]), float(row["peaking_us"])
+        except (KeyError, TypeError, ValueError):
+            raise FigureError(f"{path}: garbled row {row}") from None
+        if not (math.isfinite(value) and value > 0) or not 0 <= code <= 31:
+            raise FigureError(f"{path}: bad row {row}")
+        times.setdefault(corner, {})[code] = value
+    if set(times) != set(LINEARITY_CORNERS):
+        raise FigureError(f"{path}: corners {sorted(times)}")
+    for corner, by_code in times.items():
+        if sorted(by_code) != list(range(32)):
+            raise FigureError(f"{path}: {corner} has {len(by_code)} codes of 32")
+    return {corner: [by_code[code] for code in range(32)] for corner, by_code in times.items()}
+
+
+def plot_codes(path, output):
+    times = read_codes(path)
+    figure, axis = new_figure()
+    for corner in LINEARITY_CORNERS:
+        axis.plot(range(32), times[corner], "o-", markersize=2.5, linewidth=1,
+                  label=CORNER_LABELS[corner])
+    axis.axhspan(0.97, 1.03, color="0.85", label="1.00 us within 3 %")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("peaking time, 100 fC (us)")
+    axis.set_title("Peaking time against the trim code, Verilog-A model\n"
+                   "parameters from block benches at each code and corner")
+    axis.legend(fontsize=6)
+    axis.grid(True, linewidth=0.3)
+    save(figure, output)
+    return [f"codes_{corner}_us = {times[corner][0]:.3f} at 0, {times[corner][16]:.3f} at 16, "
+            f"{times[corner][31]:.3f} at 31" for corner in LINEARITY_CORNERS]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     usage = ("usage: python3 -m cocshaper.plot_figures pulse RUNDIR OUT.png\n"
              "       python3 -m cocshaper.plot_figures linearity OUT.png CORNER=RUNDIR...\n"
-             "       python3 -m cocshaper.plot_figures noise RUNDIR OUT.png")
+             "       python3 -m cocshaper.plot_figures noise RUNDIR OUT.png\n"
+             "       python3 -m cocshaper.plot_figures codes CODES.csv OUT.png")
     try:
         if len(argv) == 3 and argv[0] == "pulse":
             lines = plot_pulses(argv[1], argv[2])
@@ -218,6 +266,9 @@ def main(argv=None):
                 return 2
             lines = plot_linearity(runs, argv[1])
             output = argv[1]
+        elif len(argv) == 3 and argv[0] == "codes":
+            lines = plot_codes(argv[1], argv[2])
+            output = argv[2]
         elif len(argv) == 3 and argv[0] == "noise":
             lines = plot_noise(argv[1], argv[2])
             output = argv[2]

@@ -202,10 +202,10 @@ def main(argv=None):
         print(f"usage: python3 -m cocshaper.records {'|'.join(RECORDS)} OUTDIR", file=sys.stderr)
         return 2
     name, base = argv[0], Path(argv[1]).resolve()
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    os.environ["PDK"] = "ihp-sg13g2"
     try:
-        base.mkdir(parents=True, exist_ok=True)
-        osdi = model.compile_model(base)
+        (base / name).mkdir(parents=True, exist_ok=True)
+        osdi = model.compile_model(base / name)
         rows = RECORDS[name](base, osdi)
         write_table(base / f"{name}.csv", rows)
     except (RecordError, ModelError, RunError, InlError, OSError, KeyError) as error:

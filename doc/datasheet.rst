@@ -4,20 +4,28 @@ cocshaper datasheet
 cocshaper is a trimmable current-mode semi-Gaussian shaper for one readout channel of a
 radiation-detector front end on IHP SG13G2. It shapes 5 to 500 fC into a CR-(RC)^2 pulse that
 peaks 1.01 us after the charge and drives 399 mV at 500 fC into an ADC's 1 pF, on a baseline
-held at 100 mV.
+held at 100 mV. A serial trim register sets the 5-bit code that trims the peaking time in
+production.
 
-Every figure below is marked by its source: *schematic* (xschem netlists simulated in
-ngspice, with the kit's junction areas), *extracted* (a drawn and extracted layout) or
-*model* (the Verilog-A model, not built yet). The second and third CDTAs are drawn, and
-every channel figure marked *extracted* was simulated with those two blocks extracted
-(capacitance only) and the other four from their schematics. Figures come from the run of
-``make check`` recorded in the README, except where a make target is named; the make targets
-use the same extracted netlists (``make extracted``).
+Every figure below is marked by its source:
 
-.. image:: pulse.png
+* *schematic*: xschem netlists simulated in ngspice, with the kit's junction areas;
+* *extracted*: the channel with the second and third CDTAs extracted from their drawn
+  layouts (capacitance only) and the other four blocks from their schematics;
+* *model*: the Verilog-A model (``model/cocshaper.va``), with its parameters measured by
+  block benches at the same corner;
+* *RTL* and *routed*: the trim register in Icarus, and after the stock OpenROAD flow.
 
-The plot comes from ``make pulse`` at tt, 1.2 V, 27 C, code 16, with the drawn blocks
-extracted (copied from ``build/pulse/pulse.png``).
+Unless a make target is named, figures come from the whole sign-off run recorded in the
+README (``.ci/run`` on a clean clone, ``make check``). The make targets use the same extracted
+netlists (``make extracted``).
+
+.. image:: pulse_charges.png
+
+The pulses at 5, 100 and 500 fC come from ``make plots`` (tt, code 16, extracted), each charge
+in its own run. A 100 fC charge gives 81.9 mV above the 99.8 mV baseline, peaking 1.012 us
+after the charge's centroid. The 5 fC and 500 fC pulses peak at 4.1 mV and 401.5 mV, 1.056 us
+and 0.943 us after it, and the pulse is back on the baseline about 4 us after the charge.
 
 Ports
 -----
@@ -28,14 +36,41 @@ Port       Direction   Function
 in         analog in   detector current, drawn out of the node, held at 0.18 to 0.32 V
 out        analog out  shaped voltage on a 100 mV baseline, into 1 pF
 iref       analog in   1 uA reference, sourced into an NMOS diode
-trim4..0   digital in  trim code, CMOS levels, static during a pulse, 16 is nominal
+trim4..0   digital in  trim code from the trim register, CMOS levels, 16 is nominal
 vdd, vss   supply      1.08 to 1.32 V
 =========  ==========  ================================================================
 
 ``trim4`` is the most significant bit. The SPICE subcircuit is
 ``cocshaper in out iref trim4 trim3 trim2 trim1 trim0 vdd vss``. After a supply ramp the
 baseline holder runs in a fast mode until about 91 us after the ramp starts, and the channel
-is ready from 100 us.
+is ready from 100 us. The code must be static during a pulse. After a code change the
+baseline settles with the holder's time constant (about 160 us).
+
+Trim register
+-------------
+
+``rtl/trim_reg.sv`` loads the code serially.
+
+=========  ==========  ================================================================
+Pin        Direction   Function
+=========  ==========  ================================================================
+sclk       in          shift clock, rising edge, 20 ns period or longer
+sdi        in          serial data, most significant bit first
+load       in          high on a rising sclk edge: trim takes the shifted word
+rst_n      in          asynchronous, low sets the shift register and trim to 16
+sdo        out         top bit of the shift register, for read-back
+trim[4:0]  out         the code, to the channel's trim pins
+=========  ==========  ================================================================
+
+To load a code, shift its five bits in on five rising edges of sclk with load low, then give
+one rising edge with load high. The shift register keeps its word during the load edge, so
+the five bits shifted out on sdo ahead of the next word read back the code in use. The
+tester changes its inputs on the falling edge of sclk.
+
+The register is synthesised and routed by the kit's stock OpenROAD flow (``make flow``). It
+has 38 cells, among them 10 ``sg13g2_dfrbpq_1`` flip-flops and a 3-buffer clock tree, on
+791 um2 of cells in a 59.5 x 56.7 um core. The block is 95 x 95 um, a size set by the stock
+power ring and straps, not by the logic.
 
 Operating conditions
 --------------------
@@ -48,51 +83,139 @@ ss_cold                ss, 1.08 V, -20 C      wcs
 ff_hot                 ff, 1.32 V, 85 C       bcs
 =====================  =====================  ==========================================
 
+The trim register is timed at the standard cells' own slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5 % derate.
+
 Performance
 -----------
 
-Code 16 unless a figure names another. Worst is the figure nearest its limit over the rows'
-corners.
+Code 16 unless a figure names another. Worst is the figure nearest its limit over the row's
+corners, and the margin is its distance to that limit.
 
-=====================================  ===============  ==============  ===============  ==========
-Figure                                 Limit            Worst           Where            Source
-=====================================  ===============  ==============  ===============  ==========
-Peak at 100 fC                         72 to 88 mV      81.9 mV         tt               extracted
-Peak at 100 fC                         60 to 100 mV     86.9 mV         ss_cold          extracted
-Peaking time at 100 fC                 0.95 to 1.05 us  1.012 us        tt               extracted
-Peaking time at 100 fC                 0.80 to 1.25 us  0.997 us        ss_cold          extracted
-Peaking time, 30 mismatch samples      0.90 to 1.10 us  1.024 us        tt               extracted
-Peak at 500 fC                         none             399 mV          tt               extracted
-Peaking time after trim, 27 C          0.97 to 1.03 us  1.012 us        tt               extracted
-Peaking drift, -20 to 85 C             within 20 %      +15.1 %         tt at 85 C       extracted
-INL, 5 to 500 fC                       at most 1 %      0.74 %          ff_hot           extracted
-Dynamic range, .noise                  at least 46 dB   47.44 dB        tt               extracted
-Output noise, 1 kHz to 100 MHz         none             1.71 mV rms     tt               extracted
-Baseline offset, sigma                 at most 3.33 %   0.67 %          tt, 30 samples   extracted
-Baseline, mean and 3 sigma             within 10 %      2.1 %           tt, 30 samples   extracted
-Baseline at each corner                within 3.33 %    -1.21 %         ff_hot           extracted
-Supply power at 1.2 V                  at most 150 uW   122.5 uW        tt               extracted
-Input loop phase margin                at least 45 deg  49.8 deg        ss_cold, 20 uA   extracted
-Integrator loop phase margin           at least 45 deg  71.8 deg        ff_hot           extracted
-Holder loop phase margin               at least 45 deg  88.9 deg        ff_hot           extracted
-Peak after a supply ramp               60 to 100 mV     87.5 mV         ss_cold          extracted
-Baseline after a supply ramp           within 1 %       +0.27 %         ss_cold          extracted
-Output step for a 20 mV supply step    at most 1 %      1.22 % (open)   ss_cold          extracted
-tau span on C/G, code 16 to 31         at most -25 %    -25.6 %         tt, second       extracted
-tau span on C/G, code 16 to 0          at least 25 %    +226 %          tt, second       extracted
-Peaking-time span, code 16 to 31       at most -25 %    -16.8 % (open)  tt               extracted
-Peaking-time span, code 16 to 0        at least 25 %    +140 %          tt               extracted
-tau = C/G of cdta_second               0.30 to 0.62 us  0.367 us        tt               extracted
-tau = C/G of cdta_third                0.30 to 0.62 us  0.355 us        tt               extracted
-Model against transistors              within 3 %       not built       none             model
-=====================================  ===============  ==============  ===============  ==========
+====================================  ===============  ==============  ================  ========  ==========
+Figure                                Limit            Worst           Where             Margin    Source
+====================================  ===============  ==============  ================  ========  ==========
+Peak at 100 fC                        72 to 88 mV      81.9 mV         tt                6.1 mV    extracted
+Peak at 100 fC                        60 to 100 mV     86.9 mV         ss_cold           13.1 mV   extracted
+Peaking time at 100 fC                0.95 to 1.05 us  1.012 us        tt                38 ns     extracted
+Peaking time at 100 fC                0.80 to 1.25 us  0.997 us        ss_cold           197 ns    extracted
+Peaking time, 30 mismatch samples     0.90 to 1.10 us  1.024 us        tt                76 ns     extracted
+Peak at 500 fC                        none             399 mV          tt                          extracted
+Peaking time after trim, 27 C         0.97 to 1.03 us  1.012 us        tt                18 ns     extracted
+Peaking drift, -20 to 85 C            within 20 %      +15.1 %         tt at 85 C        4.9 pts   extracted
+INL, 5 to 500 fC                      at most 1 %      0.74 %          ff_hot            0.26 pts  extracted
+Dynamic range, .noise                 at least 46 dB   47.44 dB        tt                1.44 dB   extracted
+Output noise, 1 kHz to 100 MHz        none             1.71 mV rms     tt                          extracted
+Baseline offset, sigma                at most 3.33 %   0.67 %          tt, 30 samples    2.66 pts  extracted
+Baseline, mean and 3 sigma            within 10 %      2.13 %          tt, 30 samples    7.9 pts   extracted
+Baseline at each corner               within 3.33 %    -1.21 %         ff_hot            2.1 pts   extracted
+Supply power at 1.2 V                 at most 150 uW   122.5 uW        tt                27.5 uW   extracted
+Input loop phase margin               at least 45 deg  49.8 deg        ss_cold, 20 uA    4.8 deg   extracted
+Integrator loop phase margin          at least 45 deg  71.8 deg        ff_hot            26.8 deg  extracted
+Holder loop phase margin              at least 45 deg  88.9 deg        ff_hot            43.9 deg  extracted
+Peak after a supply ramp              60 to 100 mV     87.5 mV         ss_cold           12.5 mV   extracted
+Baseline after a supply ramp          within 1 %       +0.27 %         ss_cold           0.73 pts  extracted
+Output step for a 20 mV supply step   at most 1 %      1.22 %          ss_cold           missed    extracted
+tau span on C/G, code 16 to 31        at most -25 %    -25.6 %         tt, second        0.6 pts   extracted
+tau span on C/G, code 16 to 0         at least 25 %    +226 %          tt, second        large     extracted
+Peaking-time span, code 16 to 31      at most -25 %    -16.8 %         tt                missed    extracted
+Peaking-time span, code 16 to 0       at least 25 %    +140 %          tt                large     extracted
+tau = C/G of cdta_second              0.30 to 0.62 us  0.367 us        tt                67 ns     extracted
+tau = C/G of cdta_third               0.30 to 0.62 us  0.355 us        tt                55 ns     extracted
+Model peak against transistors        within 3 %       -1.76 %         ff_hot            1.24 pts  model
+Register bench failures               0                0               4,000 loads                 RTL
+Unknown outputs after reset           0                0               Icarus                      RTL
+Setup slack, 20 ns sclk               at least 0       7.20 ns         slow              7.20 ns   routed
+Hold slack                            at least 0       0.18 ns         fast              0.18 ns   routed
+Routing violations                    0                0               detailed route              routed
+====================================  ===============  ==============  ================  ========  ==========
 
 The stretch rows gate nothing: the INL reaches 0.74 % at ff_hot against 0.5 %, and the
-dynamic range 47.44 dB against 52 dB. Two own rows are open. The peaking-time span at code 31:
-the time constants span more than 25 %, but about 0.2 us of pole delay does not scale with the
-code. The output step for a 20 mV supply step: 0.83 % at ss_cold on the schematics, but 0.96
-to 1.22 % with the drawn blocks extracted, whose copy nodes' wiring lets the supply edge
-through (see the design notes).
+dynamic range 47.44 dB against 52 dB. Two own rows are missed and stay on the pending list.
+The peaking-time span at code 31 reaches -16.8 %, because about 0.2 us of pole delay does not
+scale with the code while the time constants span more than 25 %. The output step for a 20 mV
+supply step reads 0.83 % at ss_cold on the schematics and 0.96 to 1.22 % with the drawn
+blocks extracted, whose copy nodes' wiring lets the supply edge through (see the design
+notes). The routed register's figures are the flow's own timing and router check.
+
+Peak against charge
+-------------------
+
+.. image:: peak_vs_charge.png
+
+From ``make plots`` (extracted, nine charges at each corner). The peak is linear in the charge
+from 5 to 500 fC, with slopes from 0.72 mV/fC (ff_hot) to 0.84 mV/fC (ss_cold). The worst
+deviation from the least-squares line is at 500 fC at every corner: 0.52 % of full scale at
+tt, 0.63 % at ss_cold and 0.74 % at ff_hot.
+
+The model gives 0.59 % (tt), 0.66 % (ss_cold) and 0.64 % (ff_hot) over 50 charges from 10 to
+500 fC (``make model-records``, worst at 10 fC). Its stages compress as a quadratic, so it
+puts the bow's ends at both ends of the range.
+
+Peaking time against the code
+-----------------------------
+
+.. image:: peaking_vs_code.png
+
+From ``make model-records``: the model at each of the 32 codes and three corners, with its
+parameters measured by the block benches at that code and corner. The model peaks 41 to
+54 ns later than the channel at code 16 (1.060, 1.038 and 1.106 us at tt, ss_cold and ff_hot,
+against 1.012, 0.997 and 1.052 us), so the curves sit that much above the transistors'. On the
+model the span from code 16 is -15.1 % at code 31 and +130 % at code 0 at tt (-16.8 and +140 %
+on the transistors), and one code step moves the peaking time by at most 3.7 % above code 8.
+The trim itself is judged on the transistors at every corner (``trim``), where it picks code
+16 at tt and lands within 0.998 to 1.012 us.
+
+Noise
+-----
+
+.. image:: noise_spectrum.png
+
+From ``make plots`` (tt, extracted). The output noise from 1 kHz to 100 MHz is 1.71 mV rms,
+47.4 dB below the 500 fC peak. Most of it lies below 1 MHz, inside the shaper's passband, and
+the density falls steeply above a few MHz.
+
+Pulse trains
+------------
+
+From ``make model-records`` (model, tt), 100 charges each. The peak is read above the level
+just before each charge.
+
+============  =========  ==========  =========  =================
+Charge        Rate       First peak  Last peak  Level after 1 ms
+============  =========  ==========  =========  =================
+100 fC        100 kHz    82.09 mV    82.28 mV   -8.69 mV
+500 fC        20 kHz     398.3 mV    398.8 mV   -7.42 mV (5 ms)
+============  =========  ==========  =========  =================
+
+The holder removes the train's mean, so the baseline falls by the mean signal, about 0.5 %
+of the 500 fC peak per nA of detector current, while the peaks above it hold.
+
+Model
+-----
+
+The Verilog-A model holds the input conductance, three stages of the form
+``gain / (1 + a1 s + a2 s^2 + a3 s^3)`` with a compression at their own 500 fC peak, the output
+mirror's gain, pole and compression into its load, and the baseline holder's crossing. Its
+parameters at tt, from the ``model`` bench:
+
+=================================  ===================  ==========================================
+Parameter                          tt                   Meaning
+=================================  ===================  ==========================================
+g_in                               0.567 mS             input conductance (17.6 ns with 10 pF)
+gain1, gain2, gain3                0.998, 3.81, 0.974   stage current gains
+a1_1, a1_2, a1_3                   291, 425, 428 ns     s coefficient of each stage
+compression1, 2, 3                 0.00, 0.22, 0.69 %   gain lost at each stage's 500 fC peak
+gain_out, tau_mirror               9.06, 72 ns          output mirror
+compression_out                    2.94 %               output mirror and load at 500 fC
+r_out, c_out                       26.6 kOhm, 0.68 pF   load at out, besides the ADC's 1 pF
+f_holder                           1.06 kHz             holder's crossing
+=================================  ===================  ==========================================
+
+Against the transistors the peaks agree within +0.28 % (tt), +1.44 % (ss_cold) and -1.76 %
+(ff_hot). The model peaks 48 ns later than the channel at tt (1.060 against 1.012 us): it
+follows the channel's small-signal response, while the channel's transient peaks earlier
+because the detector's charge drives the input cascode far from its idle current.
 
 Supply current by block
 -----------------------
@@ -134,7 +257,7 @@ Each stage's gain at its own 500 fC peak against its gain at 10 fC, from ``make 
 (positive is compression). The first stage's output peak grows at 500 fC, because the input
 time constant falls from about 15 ns idle to 5 ns as the cascode carries 20 uA, so its first
 peak is less smoothed. The later stages integrate that charge, and the channel's INL stays at
-0.52 to 0.74 %.
+0.52 to 0.74 %. The model reads its compressions from static sweeps instead (see Model).
 
 ============  =======  =======  =======
 Stage         tt       ss_cold  ff_hot
@@ -147,30 +270,44 @@ cdta_third    +0.48 %  +0.51 %  +0.91 %
 Area
 ----
 
-The area is reported and not bound. Each drawn block includes its capacitors. In
-cdta_second, three NMOS rows sit below one routing channel and the PMOS row, the resistors
-and the MIM units above it, with the pair under the copy mirror. In
-cdta_third, two device rows face each other across a split channel, with the capacitors
-above and below.
+The area is reported and not bound (``make area``). The drawn blocks are measured on their
+GDS, capacitors included. The others are estimated from their devices (W x L of every MOS,
+cap_cmim and rppd) times 3.20, the ratio of the two drawn blocks' area to their own devices'.
+The estimate is likely low for bias_dac and output_stage, which are mostly small
+transistors.
 
-============  ==============  ==================
-Block         Size            Area
-============  ==============  ==================
-cdta_second   328 x 215 um    70,540 um2
-cdta_third    922 x 182 um    167,390 um2
-============  ==============  ==================
+================  ==============  ============  =====================
+Block             Size            Area          Source
+================  ==============  ============  =====================
+cdta_second       328 x 215 um    70,535 um2    drawn
+cdta_third        922 x 182 um    167,387 um2   drawn
+cdta_input                        148,112 um2   estimated
+baseline_holder                   96,288 um2    estimated
+bias_dac                          6,173 um2     estimated
+output_stage                      2,369 um2     estimated
+channel                           490,865 um2   sum
+trim register     95 x 95 um      9,025 um2     routed
+================  ==============  ============  =====================
+
+In cdta_second, three NMOS rows sit below one routing channel and the PMOS row, the
+resistors and the MIM units above it, with the pair under the copy mirror. In cdta_third,
+two device rows face each other across a split channel, with the capacitors above and below.
 
 .. image:: cdta_second_layout.png
 
 .. image:: cdta_third_layout.png
 
-The pictures come from ``make layout-plots``.
+.. image:: trim_reg_layout.png
+
+The integrators' pictures come from ``make layout-plots``, the register's from
+``make flow-plot``.
 
 Comparison
 ----------
 
 The reference design is the CDTA shaper of *Realization of S-G Shapers for Detector Readout
-Front Ends* (Pandey, Sayal, Tripathi, Pandey, Elixir Signal Processing 66, 2014), in a
-0.25 um process at +-1.8 V. Its power, THD, dynamic range and SNR tables are the comparison
-points. This revision does not yet compare them: that comparison needs the model's long
-records.
+Front Ends* (Pandey, Sayal, Tripathi, Pandey, Elixir Signal Processing 66, 2014), simulated in
+a 0.25 um process at +-1.8 V. Its Table 3 gives the current-mode CDTA shaper 0.62 mW and a
+dynamic range of 16.06 dB, taken up to 1 % THD. cocshaper takes 0.12 mW at 1.2 V. Its dynamic
+range of 47.4 dB is the 500 fC peak over the rms output noise, a different definition, and
+its peak stays within 0.74 % of a straight line up to 500 fC at every corner.

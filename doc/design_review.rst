@@ -28,8 +28,9 @@ First review
      - serious
      - Code 16 is set for a measured peaking time of 1.00 us. The channel carries more
        parasitic delay than the plan assumed (the copy-mirror poles add about 0.2 us), so tau
-       is near 0.40 us at code 16.
-     - ``pulse``, rows shape_peaking_tt and shape_peaking
+       is near 0.40 us at code 16. The model carries the input pole through its input
+       conductance and the output pole through the mirror's pole and the load at out.
+     - ``pulse``, rows shape_peaking_tt and shape_peaking; ``model`` (model_agreement)
      - met at every corner
    * - R2
      - With g Rs = 1 and N0 = 0 the trim cannot reach -25 % of tau, and code 0 stops every gm.
@@ -50,8 +51,8 @@ First review
      - serious
      - Forward copy x4 ahead of the third stage (``cdta_second`` XMFW has m=4), three units
        and 30 pF in the third stage.
-     - met, 46.7 dB
-     - met, 46.1 dB
+     - ``noise`` (dynamic_range)
+     - met, 47.44 dB at tt
    * - R5
      - ``pulse`` printed peak_mv for both charges, so the 400 mV peak would be judged by the
        100 fC rows.
@@ -66,8 +67,8 @@ First review
      - moderate
      - ``loop`` prints input_pm_deg idle and with 20 uA. The cascode source is degenerated
        with 15.6 kOhm of rppd, which holds its gm near 1/R at high current.
-     - met at every corner
-     - met at tt and ff_hot, open at ss_cold
+     - ``loop`` (input_loop_margin, own row input_regulation)
+     - met at every corner, 49.8 deg at ss_cold with 20 uA
    * - R7
      - 10 MOhm across the reference moves every bias by 2.5 to 11 %.
      - moderate
@@ -77,17 +78,19 @@ First review
    * - R8
      - The INL shares were added in quadrature although the compressions share a sign.
      - moderate
-     - Linear split kept as the target. The first cut compresses in the copy mirrors, see
-       the design notes.
-     - met, 0.42 to 0.51 %
-     - open, 1.4 to 2.1 %
+     - Linear split kept as the target. The first cut compressed in the copy mirrors, see
+       the design notes. The model carries each stage's compression and the output mirror's,
+       measured at their own 500 fC peaks.
+     - ``linearity`` (inl), ``model`` (model_agreement at 500 fC), ``make model-records``
+       (INL over 50 charges)
+     - met, 0.52 to 0.74 % on transistors, 0.59 to 0.66 % on the model
    * - R9
      - A 30-sample sigma is itself uncertain by about 13 %, so a 2.5 % target fails the
        3.333 % row often.
      - moderate
      - Target sigma 2.2 %.
-     - met, 0.65 %
-     - open, 7.8 %
+     - ``pulse`` (baseline_offset, 30 samples)
+     - met, 0.67 %
    * - R10
      - A 2.3 uA weak-inversion unit is 2 % low at 0.7 uA, under the first stage's 1 uA peak.
      - serious
@@ -248,3 +251,55 @@ plan was worked by hand (B1 to B4).
        would have left too little for the holder at ss_cold under mismatch.
      - ``power``, ``noise``, ``pulse``
      - fixed: 1.2 and 0.8 uA sinks at the stage inputs, 122 uW at tt
+
+Model and trim register
+-----------------------
+
+These cases were found while the model, the trim register and its place in the channel were
+built, and were worked through before the parts landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - M1
+     - A model whose gain and poles are fixed numbers agrees with the channel only until a
+       copy ratio or a bias changes (a copy count typed short moves the output gain from 9
+       to 6 and the 100 fC peak to 55 mV).
+     - serious
+     - Every parameter is measured by the model bench's block benches at the corner under
+       judgement, on the same netlists as the channel benches.
+     - ``model`` (model_agreement), planted fault output_copy_count (caught by
+       shape_peak_tt, the model follows it to within 2.2 %)
+     - met, -1.76 to +1.44 %
+   * - M2
+     - Judged on peaking time, the model would miss the channel by 48 ns at tt. The detector's
+       charge drives the input cascode far from idle, and the transient peaks earlier than
+       the channel's own small-signal response, which the model reproduces.
+     - moderate
+     - The model is judged on peak amplitude, and both peaking times are printed. The
+       peaking-time record gives the model's figures with this offset stated.
+     - ``model`` (channel_peaking100_us, model_peaking100_us)
+     - printed
+   * - M3
+     - d_cosim holds the register's outputs at 0 in DC analyses, so a channel fed by the
+       register alone starts at code 0 and its holder is still settling when the pulse comes.
+     - moderate
+     - The trim pins are held at the code under test until the register has loaded it, then
+       the register drives them through the pulse; each run checks the reset code, the
+       loaded code and the read-back.
+     - ``trim`` (trim_peaking, span rows)
+     - met, the same peaking times as the static drive
+   * - M4
+     - A load edge that also shifts leaves trim right and breaks only the read-back and
+       back-to-back loads, which a check of trim alone does not see.
+     - moderate
+     - The testbench compares sdo and trim with the reference model on every edge.
+     - ``logic`` (logic_bench), planted fault load_edge_shifts
+     - met, caught (8,944 failures)

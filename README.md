@@ -24,8 +24,13 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
                                | it1, ib1        | it2, ib2            | it3, ib3+-------^-------+
                          +-----+-----------------+---------------------+-----------------+ ibl ----+
    iref 1 uA ----------->|           bias_dac: I_trim = I_unit (4 + code), copied to every tail   |
-   trim[4:0] ----------->|           fixed currents for references, cascodes, output and holder |
-                         +------------------------------------------------------------------------+
+              trim[4:0]  |           fixed currents for references, cascodes, output and holder |
+          +----------+ 5 +------------------------------------------------------------------------+
+ sclk --->| trim_reg |---^
+ sdi  --->| reset 16 |
+ load --->|          |---> sdo
+ rst_n -->|          |
+          +----------+
 ```
 
 ## Results
@@ -35,7 +40,8 @@ configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at
 took about 24 min on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
-are also judged alone in their own configurations. There is no model yet.
+are also judged alone in their own configurations. The Verilog-A model is judged against the
+channel at each corner, the trim register in Icarus and after the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -56,8 +62,12 @@ are also judged alone in their own configurations. There is no model yet.
 | startup_peak, after a supply ramp | 60 to 100 mV | 87.5 mV | ss_cold | extracted | met |
 | integrator_tau, cdta_second | 0.30 to 0.62 us | 0.367 us | tt (to 0.372) | extracted | met |
 | integrator_tau, cdta_third | 0.30 to 0.62 us | 0.355 us | tt (to 0.359) | extracted | met |
-| model_agreement | within 3 % | | | | model not built |
-| logic and flow rows | | | | | trim register not built |
+| model_agreement, model peak against the channel | within 3 % | -1.76 % | ff_hot (+1.44 ss_cold, +0.28 tt) | model | met |
+| logic_bench, register testbench failures | 0 | 0 | 4,000 random loads | RTL | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| flow_setup, setup slack at a 20 ns sclk | at least 0 | 7.20 ns | slow cells, 5 % derate | routed | met |
+| flow_hold, hold slack | at least 0 | 0.18 ns | fast cells, 5 % derate | routed | met |
+| flow_route, routing violations | 0 | 0 | detailed route | routed | met |
 | baseline_level (own), mean and 3 sigma | within 10 % | 2.13 % | tt, 30 samples | extracted | met |
 | baseline_level_corners (own) | within 3.333 % | -1.21 % | ff_hot | extracted | met |
 | startup_baseline (own) | within 1 % | +0.27 % | ss_cold | extracted | met |
@@ -84,9 +94,10 @@ design, its failures and the range crossings, and `doc/design_review.rst` the re
 
 ## Set-up
 
-The project needs the machine's own tools: ngspice 45, xschem, Magic, GNU make, Python 3 with
-numpy and KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
+The project needs the machine's own tools: ngspice 45, OpenVAF, Icarus Verilog, xschem, Magic,
+Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU
+make, Python 3 with numpy and KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`,
+and the sign-off command `signoff`. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL`
 fails the build.
 
@@ -111,9 +122,12 @@ machine's tools are there and runs `make check`.
 | `cells/*.sch` | leaf cells, drawn in xschem, with the reason for each size beside its device |
 | `cells/netlist.sh` | netlists a leaf cell with xschem into a plain subcircuit |
 | `spice/cocshaper.spice` | the channel, hand-written SPICE |
+| `model/cocshaper.va` | the channel's Verilog-A model for OpenVAF |
+| `rtl/trim_reg.sv` | the serial trim register |
+| `flow/` | the register's configuration, SDC and reports for the stock OpenROAD flow |
 | `layout/` | Magic scripts of the two drawn integrators, the EXTBlock fix-up and the plot scripts |
-| `benches/` | ngspice decks of the sign-off benches and the block benches |
-| `python/cocshaper/` | trim procedure, INL, linear range, offset sensitivity, pulse plot, own IHP rule check |
+| `benches/` | ngspice decks of the sign-off benches and the block benches, the model's block benches (`benches/model/`) and the register's testbenches (`benches/logic/`) |
+| `python/cocshaper/` | trim procedure, model parameters and records, register and flow benches, INL, linear range, offset sensitivity, area, plots, own IHP rule check |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `tests/` | the project's tests, their small input cases and the planted faults |
 | `doc/` | datasheet, design notes, design review, plots |
@@ -123,4 +137,8 @@ which the benches run outside sign-off use), `rules` (LU.b and the wide-metal sp
 drawn blocks), `crossings` (the shortest benches at the range crossings), `compression` (each
 stage's gain compression at its 500 fC peak), `linear-range` (the transconductors' 2 % linear
 range against each stage's peak), `supply-split` (idle current by block), `offset-sensitivity`
-(each transistor's share of the channel's offset) and `test` (the Python tests alone).
+(each transistor's share of the channel's offset), `logic` (the register's testbenches),
+`flow` (the register through the stock OpenROAD flow) and `flow-plot`, `model-records` (INL
+over 50 charges, the peaking time at every code and corner, and pulse trains, on the model),
+`plots` (the datasheet's transistor figures), `area` (every block's area) and `test` (the
+Python tests alone).

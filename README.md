@@ -37,7 +37,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took about 24 min on 8 cores. Every channel bench simulates the two drawn integrators,
+took 22 min 20 s on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
 are also judged alone in their own configurations. The Verilog-A model is judged against the
@@ -79,12 +79,14 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | trim_span_fast (own), peaking time at code 31 | at most -25 % | -16.8 % | tt | extracted | pending |
 | trim_span_slow (own), peaking time at code 0 | at least 25 % | +140 % | tt | extracted | met |
 
-The channel's configuration ended with `SIGNOFF OPEN` (24 of 32 rows met, every failure on
-the pending list: the supply step with the blocks extracted, the peaking-time span at code 31,
-and the model, logic and flow rows not built yet), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
-integrator_tau met at the three corners. The planted faults were caught (the holder's swapped
-gate labels by shape_peak, a typo in the third CDTA's common-centroid order by LVS), the
-project's own LU.b and wide-metal spacing check passed on both layouts, and 195 tests passed.
+The channel's configuration ended with `SIGNOFF OPEN` (30 of 32 rows met, the two failures on
+the pending list: the supply step with the blocks extracted and the peaking-time span at code
+31), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
+integrator_tau met at the three corners. The four planted faults were caught: the holder's
+swapped gate labels by shape_peak, the output copy's device count typed short by
+shape_peak_tt (55.1 mV), the register's load edge that also shifts by logic_bench (8,944
+failures), and a typo in the third CDTA's common-centroid order by LVS. The project's own LU.b
+and wide-metal spacing check passed on both layouts, and 313 tests passed.
 Stretch rows, which gate nothing: INL 0.74 % against 0.5 %, dynamic range 47.44 dB against
 52 dB.
 

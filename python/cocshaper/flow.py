@@ -18,7 +18,7 @@ CORNERS = ("slow", "fast")
 CORES = 2
 LOG_TAIL_LINES = 30
 
-# The report rounds to 4 digits and the metric is the same session's own figure
+# The report rounds to 4 digits, and the metric comes from the same OpenROAD run
 AGREEMENT_NS = 1e-3
 
 SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")

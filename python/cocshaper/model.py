@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from cocshaper.ngspice import RunError, run_batch
+from cocshaper.ngspice import parse_figure as read_printed
 
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCE = PROJECT_ROOT / "model" / "cocshaper.va"
@@ -74,17 +75,10 @@ def read_table(path, complex_columns):
 
 
 def parse_figure(text, name):
-    """The number printed once as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise ModelError(f"{name} printed {len(found)} times")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelError(f"{name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite")
-    return value
+        return read_printed(text, name)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
 
 
 # Rational fits

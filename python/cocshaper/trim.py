@@ -2,14 +2,13 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cocshaper.ngspice import RunError, run_batch
+from cocshaper.ngspice import RunError, parse_figure, run_batch
 
 N0 = 4
 CODE_MIN = 0
@@ -85,27 +84,6 @@ def choose_code(a, b, target=TARGET_S, n0=N0, lo=CODE_MIN, hi=CODE_MAX):
         if error < best_error - margin:
             best_code, best_error = code, error
     return best_code
-
-
-# ngspice output
-
-def parse_figure(text, name):
-    """Return the number printed on the single line 'name = number'."""
-    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=(.*)$", re.IGNORECASE)
-    values = [match.group(1).strip() for match in map(pattern.match, text.splitlines()) if match]
-    if not values:
-        raise ValueError(f"{name} not found")
-    if len(values) > 1:
-        raise ValueError(f"{name} printed {len(values)} times")
-
-    raw = values[0]
-    try:
-        value = float(raw)
-    except ValueError:
-        raise ValueError(f"{name} is not a number: {raw!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not finite: {raw!r}")
-    return value
 
 
 # Simulation

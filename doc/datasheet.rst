@@ -92,43 +92,43 @@ Performance
 Code 16 unless a figure names another. Worst is the figure nearest its limit over the row's
 corners, and the margin is its distance to that limit.
 
-====================================  ===============  ==============  ================  ========  ==========
-Figure                                Limit            Worst           Where             Margin    Source
-====================================  ===============  ==============  ================  ========  ==========
-Peak at 100 fC                        72 to 88 mV      81.9 mV         tt                6.1 mV    extracted
-Peak at 100 fC                        60 to 100 mV     86.9 mV         ss_cold           13.1 mV   extracted
-Peaking time at 100 fC                0.95 to 1.05 us  1.012 us        tt                38 ns     extracted
-Peaking time at 100 fC                0.80 to 1.25 us  0.997 us        ss_cold           197 ns    extracted
-Peaking time, 30 mismatch samples     0.90 to 1.10 us  1.024 us        tt                76 ns     extracted
-Peak at 500 fC                        none             399 mV          tt                          extracted
-Peaking time after trim, 27 C         0.97 to 1.03 us  1.012 us        tt                18 ns     extracted
-Peaking drift, -20 to 85 C            within 20 %      +15.1 %         tt at 85 C        4.9 pts   extracted
-INL, 5 to 500 fC                      at most 1 %      0.74 %          ff_hot            0.26 pts  extracted
-Dynamic range, .noise                 at least 46 dB   47.44 dB        tt                1.44 dB   extracted
-Output noise, 1 kHz to 100 MHz        none             1.71 mV rms     tt                          extracted
-Baseline offset, sigma                at most 3.33 %   0.67 %          tt, 30 samples    2.66 pts  extracted
-Baseline, mean and 3 sigma            within 10 %      2.13 %          tt, 30 samples    7.9 pts   extracted
-Baseline at each corner               within 3.33 %    -1.21 %         ff_hot            2.1 pts   extracted
-Supply power at 1.2 V                 at most 150 uW   122.5 uW        tt                27.5 uW   extracted
-Input loop phase margin               at least 45 deg  49.8 deg        ss_cold, 20 uA    4.8 deg   extracted
-Integrator loop phase margin          at least 45 deg  71.8 deg        ff_hot            26.8 deg  extracted
-Holder loop phase margin              at least 45 deg  88.9 deg        ff_hot            43.9 deg  extracted
-Peak after a supply ramp              60 to 100 mV     87.5 mV         ss_cold           12.5 mV   extracted
-Baseline after a supply ramp          within 1 %       +0.27 %         ss_cold           0.73 pts  extracted
-Output step for a 20 mV supply step   at most 1 %      1.22 %          ss_cold           missed    extracted
-tau span on C/G, code 16 to 31        at most -25 %    -25.6 %         tt, second        0.6 pts   extracted
-tau span on C/G, code 16 to 0         at least 25 %    +226 %          tt, second        large     extracted
-Peaking-time span, code 16 to 31      at most -25 %    -16.8 %         tt                missed    extracted
-Peaking-time span, code 16 to 0       at least 25 %    +140 %          tt                large     extracted
-tau = C/G of cdta_second              0.30 to 0.62 us  0.367 us        tt                67 ns     extracted
-tau = C/G of cdta_third               0.30 to 0.62 us  0.355 us        tt                55 ns     extracted
-Model peak against transistors        within 3 %       -1.76 %         ff_hot            1.24 pts  model
-Register bench failures               0                0               4,000 loads                 RTL
-Unknown outputs after reset           0                0               Icarus                      RTL
-Setup slack, 20 ns sclk               at least 0       7.20 ns         slow              7.20 ns   routed
-Hold slack                            at least 0       0.18 ns         fast              0.18 ns   routed
-Routing violations                    0                0               detailed route              routed
-====================================  ===============  ==============  ================  ========  ==========
+===================================  ===============  ===========  ==================  ========  =========
+Figure                               Limit            Worst        Where               Margin    Source
+===================================  ===============  ===========  ==================  ========  =========
+Peak at 100 fC                       72 to 88 mV      81.9 mV      tt                  6.1 mV    extracted
+Peak at 100 fC                       60 to 100 mV     86.9 mV      ss_cold             13.1 mV   extracted
+Peaking time at 100 fC               0.95 to 1.05 us  1.012 us     tt                  38 ns     extracted
+Peaking time at 100 fC               0.80 to 1.25 us  0.997 us     ss_cold             197 ns    extracted
+Peaking time, 30 mismatch samples    0.90 to 1.10 us  1.024 us     tt                  76 ns     extracted
+Peak at 500 fC                       none             399 mV       tt                            extracted
+Peaking time after trim, 27 C        0.97 to 1.03 us  1.012 us     tt                  18 ns     extracted
+Peaking drift, -20 to 85 C           within 20 %      +15.1 %      tt at 85 C          4.9 pts   extracted
+INL, 5 to 500 fC                     at most 1 %      0.74 %       ff_hot              0.26 pts  extracted
+Dynamic range, .noise                at least 46 dB   47.44 dB     tt                  1.44 dB   extracted
+Output noise, 1 kHz to 100 MHz       none             1.71 mV rms  tt                            extracted
+Baseline offset, sigma               at most 3.33 %   0.67 %       tt, 30 samples      2.66 pts  extracted
+Baseline, mean and 3 sigma           within 10 %      2.13 %       tt, 30 samples      7.9 pts   extracted
+Baseline at each corner              within 3.33 %    -1.21 %      ff_hot              2.1 pts   extracted
+Supply power at 1.2 V                at most 150 uW   122.5 uW     tt                  27.5 uW   extracted
+Input loop phase margin              at least 45 deg  49.8 deg     ss_cold, 20 uA      4.8 deg   extracted
+Integrator loop phase margin         at least 45 deg  71.8 deg     ff_hot              26.8 deg  extracted
+Holder loop phase margin             at least 45 deg  88.9 deg     ff_hot              43.9 deg  extracted
+Peak after a supply ramp             60 to 100 mV     87.5 mV      ss_cold             12.5 mV   extracted
+Baseline after a supply ramp         within 1 %       +0.27 %      ss_cold             0.73 pts  extracted
+Output step for a 20 mV supply step  at most 1 %      1.22 %       ss_cold             missed    extracted
+tau span on C/G, code 16 to 31       at most -25 %    -25.6 %      tt, second          0.6 pts   extracted
+tau span on C/G, code 16 to 0        at least 25 %    +226 %       tt, second          large     extracted
+Peaking-time span, code 16 to 31     at most -25 %    -16.8 %      tt                  missed    extracted
+Peaking-time span, code 16 to 0      at least 25 %    +140 %       tt                  large     extracted
+tau = C/G of cdta_second             0.30 to 0.62 us  0.367 us     tt                  67 ns     extracted
+tau = C/G of cdta_third              0.30 to 0.62 us  0.355 us     tt                  55 ns     extracted
+Model peak against transistors       within 3 %       -1.76 %      ff_hot              1.24 pts  model
+Register bench failures              0                0            4,000 transactions            RTL
+Unknown outputs after reset          0                0            Icarus                        RTL
+Setup slack, 20 ns sclk              at least 0       7.20 ns      slow                7.20 ns   routed
+Hold slack                           at least 0       0.18 ns      fast                0.18 ns   routed
+Routing violations                   0                0            detailed route                routed
+===================================  ===============  ===========  ==================  ========  =========
 
 The stretch rows gate nothing: the INL reaches 0.74 % at ff_hot against 0.5 %, and the
 dynamic range 47.44 dB against 52 dB. Two own rows are missed and stay on the pending list.
@@ -149,8 +149,8 @@ deviation from the least-squares line is at 500 fC at every corner: 0.52 % of fu
 tt, 0.63 % at ss_cold and 0.74 % at ff_hot.
 
 The model gives 0.59 % (tt), 0.66 % (ss_cold) and 0.64 % (ff_hot) over 50 charges from 10 to
-500 fC (``make model-records``, worst at 10 fC). Its stages compress as a quadratic, so it
-puts the bow's ends at both ends of the range.
+500 fC (``make model-records``). Its worst point is at 10 fC, where the transistors' is at
+500 fC.
 
 Peaking time against the code
 -----------------------------
@@ -181,15 +181,16 @@ Pulse trains
 From ``make model-records`` (model, tt), 100 charges each. The peak is read above the level
 just before each charge.
 
-============  =========  ==========  =========  =================
-Charge        Rate       First peak  Last peak  Level after 1 ms
-============  =========  ==========  =========  =================
-100 fC        100 kHz    82.09 mV    82.28 mV   -8.69 mV
-500 fC        20 kHz     398.3 mV    398.8 mV   -7.42 mV (5 ms)
-============  =========  ==========  =========  =================
+============  =========  ==========  =========  ===========================
+Charge        Rate       First peak  Last peak  Level shift at the last one
+============  =========  ==========  =========  ===========================
+100 fC        100 kHz    82.09 mV    82.28 mV   -8.69 mV (after 1 ms)
+500 fC        20 kHz     398.3 mV    398.8 mV   -7.42 mV (after 5 ms)
+============  =========  ==========  =========  ===========================
 
-The holder removes the train's mean, so the baseline falls by the mean signal, about 0.5 %
-of the 500 fC peak per nA of detector current, while the peaks above it hold.
+Both trains carry a mean detector current of 10 nA. The holder removes the train's mean, so
+the baseline falls by the mean signal, about 0.2 % of the 500 fC peak per nA, while the peaks
+above it hold.
 
 Model
 -----
@@ -214,8 +215,10 @@ f_holder                           1.06 kHz             holder's crossing
 
 Against the transistors the peaks agree within +0.28 % (tt), +1.44 % (ss_cold) and -1.76 %
 (ff_hot). The model peaks 48 ns later than the channel at tt (1.060 against 1.012 us): it
-follows the channel's small-signal response, while the channel's transient peaks earlier
-because the detector's charge drives the input cascode far from its idle current.
+follows the channel's small-signal response, which peaks at 1.060 us too. The channel's
+transient peaks earlier as the charge grows (1.056 us at 5 fC, 1.012 us at 100 fC and
+0.943 us at 500 fC, ``make plots``), so the difference is a large-signal effect. Which stage
+makes it was not isolated.
 
 Supply current by block
 -----------------------

@@ -279,9 +279,10 @@ built, and were worked through before the parts landed.
        shape_peak_tt, the model follows it to within 2.2 %)
      - met, -1.76 to +1.44 %
    * - M2
-     - Judged on peaking time, the model would miss the channel by 48 ns at tt. The detector's
-       charge drives the input cascode far from idle, and the transient peaks earlier than
-       the channel's own small-signal response, which the model reproduces.
+     - Judged on peaking time, the model would miss the channel by 48 ns at tt. The channel's
+       transient peaks earlier as the charge grows (1.056 us at 5 fC, 0.943 us at 500 fC),
+       while the model reproduces its small-signal response (1.060 us). The stage that makes
+       this large-signal effect was not isolated.
      - moderate
      - The model is judged on peak amplitude, and both peaking times are printed. The
        peaking-time record gives the model's figures with this offset stated.

@@ -63,7 +63,7 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | integrator_tau, cdta_second | 0.30 to 0.62 us | 0.367 us | tt (to 0.372) | extracted | met |
 | integrator_tau, cdta_third | 0.30 to 0.62 us | 0.355 us | tt (to 0.359) | extracted | met |
 | model_agreement, model peak against the channel | within 3 % | -1.76 % | ff_hot (+1.44 ss_cold, +0.28 tt) | model | met |
-| logic_bench, register testbench failures | 0 | 0 | 4,000 random loads | RTL | met |
+| logic_bench, register testbench failures | 0 | 0 | 4,000 random transactions | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_setup, setup slack at a 20 ns sclk | at least 0 | 7.20 ns | slow cells, 5 % derate | routed | met |
 | flow_hold, hold slack | at least 0 | 0.18 ns | fast cells, 5 % derate | routed | met |

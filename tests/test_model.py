@@ -180,3 +180,11 @@ def test_figure_printed_twice_or_not_at_all_fails():
 def test_main_without_the_sign_off_environment_fails(capsys):
     assert model.main(environ={}) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_dc_bench_off_its_baseline_fails():
+    assert model.check_dc_baseline("dc_baseline_mv = 100.02\n") == pytest.approx(100.02)
+    with pytest.raises(ModelError):
+        model.check_dc_baseline("dc_baseline_mv = 67.8\n")
+    with pytest.raises(ModelError):
+        model.check_dc_baseline("holder_sink_ua = 1.17\n")

@@ -282,6 +282,14 @@ def add_compression(parameters, dc_folder):
     return peaks
 
 
+def check_dc_baseline(dc_log, tolerance_mv=1.0):
+    """The DC bench's sink must have set out to the baseline, or every sweep starts elsewhere."""
+    level = parse_figure(dc_log, "dc_baseline_mv")
+    if abs(level - 1e3 * BASELINE_V) > tolerance_mv:
+        raise ModelError(f"DC bench's out rests at {level:g} mV, not {1e3 * BASELINE_V:g} mV")
+    return level
+
+
 def extract(ac_folder, dc_folder, resting_in_v):
     parameters = extract_linear(ac_folder, resting_in_v)
     peaks = add_compression(parameters, dc_folder)
@@ -370,6 +378,7 @@ def run(header, netlist, folder):
         futures = [pool.submit(simulate, *job) for job in jobs]
         ac_log, dc_log, channel_log = [future.result() for future in futures]
 
+    check_dc_baseline(dc_log)
     parameters, peaks = extract(folder / "ac", folder / "dc", parse_figure(ac_log, "resting_in_v"))
     model_log = simulate(folder, "model", model_deck(osdi, parameters, header))
 

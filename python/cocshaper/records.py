@@ -86,6 +86,7 @@ def block_parameters(folder, header, netlist, code, dc=True):
     logs = [model.simulate(*job) for job in jobs]
     parameters = model.extract_linear(folder / "ac", model.parse_figure(logs[0], "resting_in_v"))
     if dc:
+        model.check_dc_baseline(logs[1])
         model.add_compression(parameters, folder / "dc")
     return parameters
 

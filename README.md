@@ -37,7 +37,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took 22 min 20 s on 8 cores. Every channel bench simulates the two drawn integrators,
+took 21 min 56 s on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
 are also judged alone in their own configurations. The Verilog-A model is judged against the
@@ -86,7 +86,7 @@ integrator_tau met at the three corners. The four planted faults were caught: th
 swapped gate labels by shape_peak, the output copy's device count typed short by
 shape_peak_tt (55.1 mV), the register's load edge that also shifts by logic_bench (8,944
 failures), and a typo in the third CDTA's common-centroid order by LVS. The project's own LU.b
-and wide-metal spacing check passed on both layouts, and 313 tests passed.
+and wide-metal spacing check passed on both layouts, and 314 tests passed.
 Stretch rows, which gate nothing: INL 0.74 % against 0.5 %, dynamic range 47.44 dB against
 52 dB.
 

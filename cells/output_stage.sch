@@ -5,8 +5,11 @@ V {}
 S {}
 E {}
 T {output_stage: mirror with current gain 9.5 into the rppd load} -760 -540 0 0 0.6 0.6 {}
-T {in carries the third stage's standing current less the holder's sink,
-about 0.4 uA at idle and up to 1.8 uA at the 500 fC peak} -760 -480 0 0 0.3 0.3 {}
+T {The holder holds out at 100 mV, so RL carries 3.7 uA whatever the input stands at.
+MS takes 7.8 uA out at k, which the holder answers by sinking less at in:
+the input diode stands at about 1.3 uA instead of 0.4 uA, and the input
+and p poles shrink. MS is at k, not at out, because out rests
+at 100 mV and no vss-referred sink saturates there.} -760 -480 0 0 0.3 0.3 {}
 T {PMOS cascode bias} -660 -40 0 0 0.4 0.4 {}
 T {NMOS mirror, x3} 120 220 0 0 0.4 0.4 {}
 T {PMOS mirror, x3.16} 380 -440 0 0 0.4 0.4 {}
@@ -18,33 +21,45 @@ cascode bias current} -330 160 0 0 0.25 0.25 {}
 T {MPP 1.3u/8u
 wide enough that MCP keeps
 its Vds at ss_cold} -620 -300 0 0 0.25 0.25 {}
-T {MIC 8u/1u
+T {MIC 20u/1u, two fingers
 stacked diode in weak
 inversion, lifts in just
 enough for the holder's
 degenerated sink} -200 -10 0 0 0.25 0.25 {}
-T {MI 3u/5.3u
-input diode, wide enough
-that in stays low for the
-third stage's cascoded copy} -200 120 0 0 0.25 0.25 {}
-T {MNC 8u/1u x3
-at MIC's density, holds
-MN's Vds at MI's} 420 -10 0 0 0.25 0.25 {}
-T {MN 3u/5.3u x3
+T {MI 5u/2u
+input diode: in low enough at
+the ss_cold peak for the third
+stage's copy cascode, n high
+enough at ff_hot for MN} -200 120 0 0 0.25 0.25 {}
+T {MNC 32u/1u x3, four fingers
+at 0.6 of MIC's density, so n
+stands a little above x and MN
+keeps 50 mV at ff_hot} 420 -10 0 0 0.25 0.25 {}
+T {MN 5u/2u x3
 gain 3} 420 120 0 0 0.25 0.25 {}
-T {MPO 7.6u/1u x2
-wide and short, so p leaves
-MNC room at the ss_cold peak} 80 -320 0 0 0.25 0.25 {}
-T {MPK 8u/1u x6
+T {MPO 7.6u/2u x2
+2 um, so the gain hardly
+moves with k's swing} 80 -320 0 0 0.25 0.25 {}
+T {MPK 8u/2u x6
 gain 3.16} 640 -300 0 0 0.25 0.25 {}
-T {MPKC 20u/1u
+T {MPKC 40u/1u, four fingers
 cascode, keeps the gain flat
-as out swings 0.1 to 0.55 V} 640 -170 0 0 0.25 0.25 {}
+as out swings 0.1 to 0.55 V;
+wide so that k leaves MPK
+room at the ss_cold peak} 640 -170 0 0 0.25 0.25 {}
 T {RL 1u/103u
-27 kOhm, 400 mV at 500 fC} 680 120 0 0 0.25 0.25 {}
-T {CL 20u/20u
-0.6 pF, output pole
-44 ns with the ADC} 840 120 0 0 0.25 0.25 {}
+27 kOhm, 400 mV at 500 fC;
+with the ADC's 1 pF alone
+the load pole is 29 ns} 680 120 0 0 0.25 0.25 {}
+T {MS 2u/8u x12
+7.8 uA from MB's 0.65 uA:
+the input diode stands at
+1.3 uA, pole 46 ns} 1200 40 0 0 0.25 0.25 {}
+T {RF 0.5u/973u, CF 57.7u/57.7u
+506 kOhm and 5 pF, 63 kHz: keeps
+the bias chain's noise, copied x9,
+off out} -300 200 0 0 0.25 0.25 {}
+T {standing-current sink} 1060 -220 0 0 0.4 0.4 {}
 T {CW1, CW2
 estimated wiring} 130 -150 0 0 0.25 0.25 {}
 N -760 -340 -380 -340 {lab=vdd}
@@ -57,7 +72,8 @@ N -760 280 -600 280 {lab=vss}
 N -600 280 -560 280 {lab=vss}
 N -560 280 -380 280 {lab=vss}
 N -380 280 -340 280 {lab=vss}
-N -340 280 40 280 {lab=vss}
+N -340 280 -120 280 {lab=vss}
+N -120 280 40 280 {lab=vss}
 N 40 280 80 280 {lab=vss}
 N 80 280 320 280 {lab=vss}
 N 320 280 360 280 {lab=vss}
@@ -134,10 +150,21 @@ N 820 -20 960 -20 {lab=out}
 N 960 -20 1060 -20 {lab=out}
 N 660 -20 660 50 {lab=out}
 N 660 110 660 280 {lab=vss}
-N 820 -20 820 50 {lab=out}
-N 820 110 820 280 {lab=vss}
 N 960 -20 960 50 {lab=out}
 N 960 110 960 280 {lab=vss}
+N 960 280 1140 280 {lab=vss}
+N 1140 280 1180 280 {lab=vss}
+N 560 -180 1140 -180 {lab=k}
+N 1140 -180 1140 50 {lab=k}
+N 1140 110 1140 280 {lab=vss}
+N 1140 80 1180 80 {lab=vss}
+N 1180 80 1180 280 {lab=vss}
+N 1060 80 1100 80 {lab=sg}
+N -240 40 -240 50 {lab=ibo}
+N -240 110 -240 140 {lab=sg}
+N -240 140 -120 140 {lab=sg}
+N -120 140 -60 140 {lab=sg}
+N -120 200 -120 280 {lab=vss}
 C {devices/ipin.sym} -60 -60 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 1060 -20 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -680 60 0 0 {name=p3 lab=ibo}
@@ -169,32 +196,32 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 -100 0 1 {name=l1 sig_type=std_logic lab=vcp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=MIC
-w=8u
+w=20u
 l=1u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 140 0 1 {name=MI
-w=3u
-l=5.3u
+w=5u
+l=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC
-w=8u
+w=32u
 l=1u
-ng=1
+ng=4
 m=3
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=MN
-w=3u
-l=5.3u
+w=5u
+l=2u
 ng=1
 m=3
 model=sg13_lv_nmos
@@ -204,7 +231,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l2 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 280 70 0 0 {name=l3 sig_type=std_logic lab=n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -240 0 1 {name=MPO
 w=7.6u
-l=1u
+l=2u
 ng=1
 m=2
 model=sg13_lv_pmos
@@ -212,16 +239,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -240 0 0 {name=MPK
 w=8u
-l=1u
+l=2u
 ng=1
 m=6
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -120 0 0 {name=MPKC
-w=20u
+w=40u
 l=1u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -243,13 +270,33 @@ model=rppd
 body=vss
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 820 80 0 0 {name=CL
-w=20u
-l=20u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=MS
+w=2u
+l=8u
+ng=1
+m=12
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 80 0 0 {name=l8 sig_type=std_logic lab=sg}
+C {devices/lab_pin.sym} -240 40 0 0 {name=l9 sig_type=std_logic lab=ibo}
+C {sg13g2_pr/rppd.sym} -240 80 0 0 {name=RF
+w=0.5u
+l=973u
+b=0
+m=1
+model=rppd
+body=vss
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} -120 170 0 0 {name=CF
+w=57.7u
+l=57.7u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
+C {devices/lab_pin.sym} -60 140 0 1 {name=l10 sig_type=std_logic lab=sg}
 C {devices/capa.sym} 960 80 0 0 {name=CW2
 value=20f
 m=1

@@ -46,11 +46,10 @@ compression: $(CELL_NETLISTS) $(EXTRACTED)
 	    grep '^compression_' build/compression/$$corner/run.log; \
 	done
 
-# idle supply current of each block at tt
+# idle supply current of each block at tt, and each block's share of a supply step at out
 .PHONY: supply-split
 supply-split: $(CELL_NETLISTS) $(EXTRACTED)
-	benches/run_tt.sh benches/blocks/supply_split.spice build/supply_split
-	grep '_ua = ' build/supply_split/run.log
+	benches/blocks/supply_split.sh build/supply_split
 
 # the two drawn integrators extracted (capacitance only) by the sign-off command's own
 # extractor, for the benches that run outside signoff
@@ -179,3 +178,9 @@ build/records/%.csv: model/cocshaper.va python/cocshaper/model.py python/cocshap
 
 doc/peaking_vs_code.png: build/records/codes.csv python/cocshaper/plot_figures.py
 	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures codes $< $@
+
+# saturation margin of every listed device at both extreme corners, idle and at the 500 fC peak
+HEADROOM_CORNERS ?= ss_cold ff_hot
+.PHONY: headroom
+headroom: $(CELL_NETLISTS) $(EXTRACTED)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.headroom report build/headroom $(HEADROOM_CORNERS) | tee build/headroom/table.txt

@@ -182,7 +182,8 @@ def test_procedure_at_tt(capsys):
 
 def test_procedure_at_other_corner_verifies_chosen_code(capsys):
     # Slow corner curve 0.3 us + 16 us/(4 + code): 16/(4 + code) = 0.7
-    # at code 18.86, and t(19) = 0.9957 us beats t(18) = 1.0273 us.
+    # at code 18.86, and t(19) = 0.9957 us beats t(18) = 1.0273 us. Code 19 is
+    # fast, so code 18 is measured too and loses.
     def slow_us(code):
         return 0.3 + 16 / (4 + code)
 
@@ -196,7 +197,137 @@ def test_procedure_at_other_corner_verifies_chosen_code(capsys):
     ]
     assert out[2] == "trim_code = 19"
     assert figures(out)["peaking_us"] == pytest.approx(slow_us(19))
-    assert sorted(calls) == [8, 19, 24]
+    assert sorted(calls) == [8, 18, 19, 24]
+
+
+# Curves outside the fit's family, t = a + b/(N0 + code) with N0 other than 4
+
+def test_procedure_steps_to_the_faster_neighbour():
+    # N0 = 8: t = 0.2 + 20/(8 + code) us is exactly 1.000 us at code 17. The fit with
+    # N0 = 4 picks code 16, which measures 1.0333 us.
+    def curve(code):
+        return 0.2 + 20 / (8 + code)
+
+    calls = []
+    a, b = fit([(code, curve(code) * US) for code in (8, 24)])
+    assert choose_code(a, b) == 16
+
+    values = dict(trim.run_trim(fake_simulator(curve, calls), "ss_cold"))
+    assert values["trim_code"] == 17
+    assert values["peaking_us"] == pytest.approx(1.0)
+    assert sorted(calls) == [8, 16, 17, 24]
+
+
+def test_procedure_steps_to_the_slower_neighbour(capsys):
+    # N0 = 1: t = 0.2 + 12/(1 + code) us is exactly 1.000 us at code 14. The fit picks
+    # code 15, which measures 0.9500 us; code 13 (1.0571 us) is not measured.
+    def curve(code):
+        return 0.2 + 12 / (1 + code)
+
+    calls = []
+    status, out, err = run_main(capsys, fake_simulator(curve, calls))
+    assert status == 0
+    assert err == []
+    assert out[-2:] == ["trim_code = 14", "peaking_us = 1"]
+    assert sorted(calls) == [0, 8, 14, 15, 16, 24, 31]
+
+
+def test_procedure_walks_more_than_one_code():
+    # the chosen code reads 1.5 us, its neighbours follow the reference curve
+    def curve(code):
+        return 1.5 if code == 16 else reference_us(code)
+
+    values = dict(trim.run_trim(fake_simulator(curve), "ff_hot", target=0.93 * US))
+    # t(18) = 0.9273 us is the nearest to 0.93 us; 17 and 19 read 0.9619 and 0.8957 us
+    assert values["trim_code"] == 18
+
+
+def test_target_is_an_argument(capsys):
+    # t = 0.1 + 8/(4 + code) us is 0.500 us at code 16
+    def curve(code):
+        return 0.1 + 8 / (4 + code)
+
+    status = trim.main(simulate=fake_simulator(curve), environ={"SIGNOFF_CORNER": "ss_cold"},
+                       argv=["--target-us", "0.5"])
+    out = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert out[-2:] == ["trim_code = 16", "peaking_us = 0.5"]
+
+
+@pytest.mark.parametrize("target", ["0", "-1", "nan", "inf"])
+def test_target_must_be_a_positive_time(capsys, target):
+    status = trim.main(simulate=fake_simulator(reference_us), environ={"SIGNOFF_CORNER": "tt"},
+                       argv=["--target-us", target])
+    assert status == 1
+    assert "target" in capsys.readouterr().err
+
+
+# Judgement of the trimmed code
+
+def test_procedure_fails_when_clamped_at_code_31(capsys):
+    # t = 0.2 + 60/(4 + code) us is still 1.914 us at code 31
+    calls = []
+    status, out, err = run_main(capsys, fake_simulator(lambda code: 0.2 + 60 / (4 + code), calls),
+                                corner="ss_cold")
+    assert status == 1
+    assert out[-2] == "trim_code = 31"
+    assert figures(out[-1:])["peaking_us"] == pytest.approx(0.2 + 60 / 35, rel=1e-6)
+    assert len(err) == 1
+    assert "code 31" in err[0] and "out of range" in err[0]
+    assert sorted(calls) == [8, 24, 31]
+
+
+def test_procedure_fails_when_clamped_at_code_0(capsys):
+    # t = 0.2 + 2/(4 + code) us is already 0.700 us at code 0
+    status, out, err = run_main(capsys, fake_simulator(lambda code: 0.2 + 2 / (4 + code)),
+                                corner="ff_hot")
+    assert status == 1
+    assert out[-2] == "trim_code = 0"
+    assert len(err) == 1
+    assert "code 0" in err[0] and "out of range" in err[0]
+
+
+def test_procedure_fails_when_the_best_code_misses_by_more_than_3_percent(capsys):
+    # a step of 0.11 us between codes 16 and 17, so no code lands within 3 %
+    def curve(code):
+        return 1.05 + 0.001 * (16 - code) if code <= 16 else 0.94 - 0.001 * (code - 17)
+
+    status, out, err = run_main(capsys, fake_simulator(curve), corner="ss_cold")
+    assert status == 1
+    assert out[-2:] == ["trim_code = 16", "peaking_us = 1.05"]
+    assert len(err) == 1
+    assert "+5.00 %" in err[0] and "3 %" in err[0]
+
+
+def test_procedure_fails_when_the_chosen_code_measures_far_off(capsys):
+    # The fit points follow the reference curve, but codes 15 to 17 read 1.5 us, so
+    # code 16 is chosen and its faster neighbour is no better.
+    def curve(code):
+        return 1.5 if 15 <= code <= 17 else reference_us(code)
+
+    calls = []
+    status, out, err = run_main(capsys, fake_simulator(curve, calls), corner="ss_cold")
+    assert status == 1
+    assert out[-2:] == ["trim_code = 16", "peaking_us = 1.5"]
+    assert len(err) == 1
+    assert "+50.00 %" in err[0]
+    assert sorted(calls) == [8, 16, 17, 24]
+
+
+@pytest.mark.parametrize("time_us, passes", [(1.0299, True), (0.9701, True),
+                                              (1.0301, False), (0.9699, False)])
+def test_judge_at_the_tolerance(time_us, passes):
+    if passes:
+        trim.judge(16, time_us * US, 1.0 * US)
+    else:
+        with pytest.raises(TrimError):
+            trim.judge(16, time_us * US, 1.0 * US)
+
+
+def test_judge_passes_code_31_when_it_is_fast():
+    # code 31 at 0.99 us is the best code on the fast side, not a clamp
+    trim.judge(31, 0.99 * US, 1.0 * US)
+    trim.judge(0, 1.01 * US, 1.0 * US)
 
 
 def test_procedure_runs_at_most_four_at_once(capsys):

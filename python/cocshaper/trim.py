@@ -1,5 +1,6 @@
 """Peaking-time trim of the cocshaper pulse shaper."""
 
+import argparse
 import math
 import os
 import shutil
@@ -14,6 +15,7 @@ N0 = 4
 CODE_MIN = 0
 CODE_MAX = 31
 TARGET_S = 1.00e-6
+TOLERANCE = 0.03
 FIT_CODES = (8, 24)
 SPAN_CODES = (0, 16, 31)
 SPAN_CORNER = "tt"
@@ -171,8 +173,49 @@ def measure(simulate, code):
 
 # Trim procedure
 
-def run_trim(simulate, corner, target=TARGET_S):
-    """Measure, fit, choose and verify. Returns (name, value) pairs to print."""
+def error_of(time, target):
+    return time / target - 1
+
+
+def refine(measured, trim_code, target):
+    """Step from trim_code towards the target while the next code measures closer.
+
+    measured(code) returns the peaking time in seconds. A longer time than the target
+    needs a higher code, since the peaking time falls with code.
+    """
+    code = trim_code
+    error = error_of(measured(code), target)
+    while error != 0:
+        neighbour = code + 1 if error > 0 else code - 1
+        if not CODE_MIN <= neighbour <= CODE_MAX:
+            break
+        neighbour_error = error_of(measured(neighbour), target)
+        if abs(neighbour_error) >= abs(error):
+            break
+        code, error = neighbour, neighbour_error
+    return code
+
+
+def judge(code, time, target, tolerance=TOLERANCE):
+    """Raise TrimError unless the trimmed code is inside the range and the tolerance."""
+    error = error_of(time, target)
+    if code == CODE_MAX and error > 0:
+        raise TrimError(f"code {CODE_MAX} still peaks at {time * 1e6:.4g} us, slower than "
+                        f"the {target * 1e6:.4g} us target: the trim has run out of range")
+    if code == CODE_MIN and error < 0:
+        raise TrimError(f"code {CODE_MIN} already peaks at {time * 1e6:.4g} us, faster than "
+                        f"the {target * 1e6:.4g} us target: the trim has run out of range")
+    if abs(error) > tolerance:
+        raise TrimError(f"code {code} peaks at {time * 1e6:.4g} us, {100 * error:+.2f} % "
+                        f"from the {target * 1e6:.4g} us target (at most {100 * tolerance:g} %)")
+
+
+def run_trim(simulate, corner, target=TARGET_S, tolerance=TOLERANCE):
+    """Measure, fit, choose, verify and judge. Returns (name, value) pairs to print.
+
+    Raises TrimError with the figures measured so far in its 'figures' attribute when
+    the trimmed code fails its judgement.
+    """
     codes = list(FIT_CODES)
     if corner == SPAN_CORNER:
         codes += [code for code in SPAN_CODES if code not in codes]
@@ -183,12 +226,19 @@ def run_trim(simulate, corner, target=TARGET_S):
         peaking_us = {code: pending[code].result() for code in FIT_CODES}
 
         a, b = fit([(code, peaking_us[code] * 1e-6) for code in FIT_CODES])
-        trim_code = choose_code(a, b, target)
-        if trim_code not in pending:
-            pending[trim_code] = pool.submit(measure, simulate, trim_code)
+        first_choice = choose_code(a, b, target)
+        if first_choice not in pending:
+            pending[first_choice] = pool.submit(measure, simulate, first_choice)
 
         for code, future in pending.items():
             peaking_us[code] = future.result()
+
+        def measured(code):
+            if code not in peaking_us:
+                peaking_us[code] = measure(simulate, code)
+            return peaking_us[code] * 1e-6
+
+        trim_code = refine(measured, first_choice, target)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -200,6 +250,12 @@ def run_trim(simulate, corner, target=TARGET_S):
         figures.append(("span_slow_pct", 100 * (peaking_us[0] / middle - 1)))
     figures.append(("trim_code", trim_code))
     figures.append(("peaking_us", peaking_us[trim_code]))
+
+    try:
+        judge(trim_code, peaking_us[trim_code] * 1e-6, target, tolerance)
+    except TrimError as error:
+        error.figures = figures
+        raise
     return figures
 
 
@@ -209,9 +265,17 @@ def format_figure(name, value):
     return f"{name} = {value:.9g}"
 
 
-def main(simulate=None, environ=None):
+def main(simulate=None, environ=None, argv=None):
     environ = os.environ if environ is None else environ
+    parser = argparse.ArgumentParser(prog="cocshaper.trim", description=__doc__)
+    parser.add_argument("--target-us", type=float, default=TARGET_S * 1e6,
+                        help="peaking time to trim to (default %(default)g us)")
+    args = parser.parse_args([] if argv is None else argv)
+
     try:
+        target = args.target_us * 1e-6
+        if not (math.isfinite(target) and target > 0):
+            raise TrimError(f"target {args.target_us!r} us is not a positive time")
         corner = environ.get("SIGNOFF_CORNER", "")
         if not corner:
             raise TrimError("SIGNOFF_CORNER is not set")
@@ -222,8 +286,11 @@ def main(simulate=None, environ=None):
                 raise TrimError(f"{', '.join(missing)} not set")
             simulate = ngspice_runner(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                                       environ["SIGNOFF_DIR"])
-        figures = run_trim(simulate, corner)
+        figures = run_trim(simulate, corner, target)
     except (TrimError, ValueError, OSError) as error:
+        # a trim that ran but failed its judgement still shows what it measured
+        for name, value in getattr(error, "figures", []):
+            print(format_figure(name, value))
         reason = " ".join(str(error).split())
         print(f"cocshaper.trim: {reason}", file=sys.stderr)
         return 1
@@ -234,4 +301,4 @@ def main(simulate=None, environ=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(argv=sys.argv[1:]))

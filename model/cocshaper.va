@@ -12,45 +12,49 @@ module cocshaper_model(in, out, vss);
     // keeps them near the size of o (rshunt and the tolerances see every node)
     electrical o1, d1, e1, o2, d2, e2, o3, d3, e3, m, h;
 
+    // Every default lies outside its parameter's own range, so a card that leaves a
+    // parameter out stops the run ('Parameter ... is out of bounds!') instead of
+    // running on a made-up value.
+
     // input stage: conductance into the regulated cascode at its resting level
-    parameter real g_in = 5.7e-4 from (0:inf);
-    parameter real v_in = 0.25;
+    parameter real g_in = 0 from (0:inf);
+    parameter real v_in = 0 from (0:inf);
 
     // each stage: i_out/i_in = gain / (1 + a1 s + a2 s^2 + a3 s^3), the lossy integrator
     // with its copy and forward poles (a1 is tau = C/G plus the copies' delays), and a gain
     // loss of compression (a share) at its own 500 fC peak output current peak (uA)
-    parameter real gain1 = 1.0;
-    parameter real a1_1 = 0.45e-6 from (0:inf);
-    parameter real a2_1 = 2e-14 from [0:inf);
-    parameter real a3_1 = 5e-22 from [0:inf);
-    parameter real compression1 = 0.0;
-    parameter real peak1 = 1.0 from (0:inf);
+    parameter real gain1 = 0 from (0:inf);
+    parameter real a1_1 = 0 from (0:inf);
+    parameter real a2_1 = -1 from [0:inf);
+    parameter real a3_1 = -1 from [0:inf);
+    parameter real compression1 = 1 from (-1:1);
+    parameter real peak1 = 0 from (0:inf);
 
-    parameter real gain2 = 4.0;
-    parameter real a1_2 = 0.45e-6 from (0:inf);
-    parameter real a2_2 = 2e-14 from [0:inf);
-    parameter real a3_2 = 5e-22 from [0:inf);
-    parameter real compression2 = 0.0;
-    parameter real peak2 = 1.0 from (0:inf);
+    parameter real gain2 = 0 from (0:inf);
+    parameter real a1_2 = 0 from (0:inf);
+    parameter real a2_2 = -1 from [0:inf);
+    parameter real a3_2 = -1 from [0:inf);
+    parameter real compression2 = 1 from (-1:1);
+    parameter real peak2 = 0 from (0:inf);
 
-    parameter real gain3 = 1.0;
-    parameter real a1_3 = 0.45e-6 from (0:inf);
-    parameter real a2_3 = 2e-14 from [0:inf);
-    parameter real a3_3 = 5e-22 from [0:inf);
-    parameter real compression3 = 0.0;
-    parameter real peak3 = 1.0 from (0:inf);
+    parameter real gain3 = 0 from (0:inf);
+    parameter real a1_3 = 0 from (0:inf);
+    parameter real a2_3 = -1 from [0:inf);
+    parameter real a3_3 = -1 from [0:inf);
+    parameter real compression3 = 1 from (-1:1);
+    parameter real peak3 = 0 from (0:inf);
 
     // output stage: current gain with the mirror's pole, into RL and its own capacitance
-    parameter real gain_out = 9.0;
-    parameter real tau_mirror = 30e-9 from [0:inf);
-    parameter real compression_out = 0.0;
-    parameter real peak_out = 1.0 from (0:inf);
-    parameter real r_out = 27e3 from (0:inf);
-    parameter real c_out = 0.5e-12 from [0:inf);
+    parameter real gain_out = 0 from (0:inf);
+    parameter real tau_mirror = -1 from [0:inf);
+    parameter real compression_out = 1 from (-1:1);
+    parameter real peak_out = 0 from (0:inf);
+    parameter real r_out = 0 from (0:inf);
+    parameter real c_out = -1 from [0:inf);
 
     // baseline holder: integrates out against the baseline, crossing at f_holder
-    parameter real v_baseline = 0.1;
-    parameter real f_holder = 1e3 from (0:inf);
+    parameter real v_baseline = 0 from (0:inf);
+    parameter real f_holder = 0 from (0:inf);
 
     localparam real scale = 100e-9;
 

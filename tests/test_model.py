@@ -188,3 +188,99 @@ def test_dc_bench_off_its_baseline_fails():
         model.check_dc_baseline("dc_baseline_mv = 67.8\n")
     with pytest.raises(ModelError):
         model.check_dc_baseline("holder_sink_ua = 1.17\n")
+
+
+# Parameters of the card against the module's
+
+def write_table(path, frequency, *columns):
+    lines = ["frequency " + " ".join(f"v{k}" for k in range(len(columns)))]
+    for row in zip(frequency, *columns):
+        fields = []
+        for value in row[1:]:
+            fields += [value.real, value.imag] if isinstance(value, complex) else [value]
+        lines.append(" ".join(f"{field:.12e}" for field in [row[0]] + fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_block_benches(folder):
+    """Bench files of a channel with known blocks, as the AC and DC benches write them."""
+    ac, dc = folder / "ac", folder / "dc"
+    ac.mkdir()
+    dc.mkdir()
+    g_in = 1 / 1800.0
+    v_in = -1 / (g_in + S * model.DETECTOR_F)
+    first = stage_response(1.0, 0.4e-6, 30e-9, 10e-9) / (1 + S * model.DETECTOR_F / g_in)
+    write_table(ac / "ac_input.dat", FREQUENCY, v_in, first)
+    write_table(ac / "ac_second.dat", FREQUENCY, stage_response(3.8, 0.4e-6, 60e-9, 20e-9))
+    write_table(ac / "ac_third.dat", FREQUENCY, stage_response(1.0, 0.4e-6, 40e-9, 20e-9))
+
+    r_out, c_total, gain_out, tau_mirror, f_holder = 27e3, 1.7e-12, 9.0, 70e-9, 1e3
+    impedance_open = r_out / (1 + S * r_out * c_total)
+    forward = gain_out / (1 + S * tau_mirror) * impedance_open
+    loop = 1 + 2 * math.pi * f_holder / S * forward / (gain_out * r_out)
+    write_table(ac / "ac_output.dat", FREQUENCY, forward / loop)
+    write_table(ac / "ac_load.dat", FREQUENCY, impedance_open / loop)
+
+    for name, gain, top in (("dc_input.dat", 1.0, 3e-6), ("dc_second.dat", 3.8, 1e-6),
+                            ("dc_third.dat", 1.0, 3e-6)):
+        inputs = np.linspace(0, top, 61)
+        write_table(dc / name, inputs, gain * inputs * (1 - 0.01 * inputs / 1e-6))
+    inputs = np.linspace(0, 3e-6, 61)
+    write_table(dc / "dc_output.dat", inputs, 0.1 + gain_out * r_out * inputs * (1 - 0.02 * inputs / 1e-6))
+    return ac, dc
+
+
+def test_extracted_parameters_are_the_module_parameters(tmp_path):
+    ac, dc = write_block_benches(tmp_path)
+    measured = {1: 1.08, 2: 1.84, 3: 1.17}
+    parameters, _ = model.extract(ac, dc, 0.25, measured)
+    assert sorted(parameters) == sorted(model.module_parameters())
+    assert len(model.module_parameters()) == 28
+    model.model_card(parameters)
+
+
+def test_compressions_are_read_at_the_measured_peaks(tmp_path):
+    ac, dc = write_block_benches(tmp_path)
+    measured = {1: 1.08, 2: 1.84, 3: 1.17}
+    parameters, _ = model.extract(ac, dc, 0.25, measured)
+    for index in (1, 2, 3):
+        assert parameters[f"peak{index}"] == measured[index]
+    # out = gain x (1 - 0.01 x/uA): 1 % of gain lost per uA at the stage's input, plus the
+    # first step's own 0.05 % (second stage: 0.0167 %)
+    assert parameters["compression1"] == pytest.approx(0.0108 - 0.0005, abs=2e-4)
+    assert parameters["compression2"] == pytest.approx(0.01 * 1.84 / 3.8 - 0.000167, abs=2e-4)
+    assert parameters["compression_out"] == pytest.approx(0.0234 - 0.001, abs=2e-4)
+    assert parameters["peak_out"] == pytest.approx(parameters["gain_out"] * 1.17)
+
+
+def test_stage_peaks_from_the_dc_bench_log():
+    log = "stage_peak1_ua = 1.08\nstage_peak2_ua = 1.84\nstage_peak3_ua = 1.17\n"
+    assert model.stage_peaks(log) == {1: 1.08, 2: 1.84, 3: 1.17}
+    with pytest.raises(ModelError):
+        model.stage_peaks("stage_peak1_ua = 1.08\nstage_peak2_ua = 1.84\n")
+    with pytest.raises(ModelError):
+        model.stage_peaks(log.replace("1.17", "-0.2"))
+
+
+def test_model_card_refuses_an_unknown_or_missing_parameter():
+    parameters = {name: 1.0 for name in model.module_parameters()}
+    model.model_card(parameters)
+    with pytest.raises(ModelError, match="unknown parameters gain_outt"):
+        model.model_card({**parameters, "gain_outt": 9.0})
+    del parameters["r_out"]
+    with pytest.raises(ModelError, match="missing parameters r_out"):
+        model.model_card(parameters)
+
+
+def test_simulate_fails_on_a_refused_parameter(tmp_path, monkeypatch):
+    def fake_run(text):
+        def run_batch(deck, folder, log, timeout):
+            Path(log).write_text(text)
+        return run_batch
+
+    monkeypatch.setattr(model, "run_batch", fake_run("unrecognized parameter (gain_outt) - ignored\n"))
+    with pytest.raises(ModelError, match="gain_outt"):
+        model.simulate(tmp_path, "card", "* deck\n")
+    monkeypatch.setattr(model, "run_batch", fake_run("Parameter r_out is out of bounds!\n"))
+    with pytest.raises(ModelError, match="r_out"):
+        model.simulate(tmp_path, "card", "* deck\n")

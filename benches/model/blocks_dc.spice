@@ -1,4 +1,4 @@
-* cocshaper model parameters: static transfer of each stage, code 16
+* cocshaper model parameters: static transfer of each stage and its 500 fC peak, code 16
 
 Vdd vdd 0 {vdd}
 .include ../include/sources.spice
@@ -8,6 +8,7 @@ Vdd vdd 0 {vdd}
 Xdac iref trim4 trim3 trim2 trim1 trim0 it1 it2 it3 ib1 ib2 ib3 ibo ibl vdd 0 bias_dac
 Cdet in 0 10p
 Iin in 0 DC 0
+Ipulse in 0 PWL(0 0 5u 0 5.005u 33.333u 5.015u 33.333u 5.02u 0)
 X1 in in z1 z1 s1 it1 ib1 vdd 0 cdta_input
 Vsense1 s1 i1 0
 Iinj1 0 i1 DC 0
@@ -75,4 +76,25 @@ wrdata dc_third.dat i(vsense3)
 destroy all
 dc Iinj3 0 3u 0.05u
 wrdata dc_output.dat v(out)
+destroy all
+
+* each stage's peak output current above its resting value at 500 fC, where the
+* compressions are read; the fixed sink holds the baseline over these 10 us
+save i(vsense1) i(vsense2) i(vsense3)
+tran 2n 10u 0 2n
+let first = i(vsense1)
+let second = i(vsense2)
+let third = i(vsense3)
+meas tran base1 avg first from=4u to=5u
+meas tran top1 max first from=5u to=10u
+meas tran base2 avg second from=4u to=5u
+meas tran top2 max second from=5u to=10u
+meas tran base3 avg third from=4u to=5u
+meas tran top3 max third from=5u to=10u
+let peak1 = (top1 - base1)*1e6
+let peak2 = (top2 - base2)*1e6
+let peak3 = (top3 - base3)*1e6
+echo "stage_peak1_ua = $&peak1"
+echo "stage_peak2_ua = $&peak2"
+echo "stage_peak3_ua = $&peak3"
 .endc

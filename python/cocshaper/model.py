@@ -265,21 +265,30 @@ def extract_linear(ac_folder, resting_in_v):
     return parameters
 
 
-def add_compression(parameters, dc_folder):
-    """Each stage's compression at its own 500 fC peak, which the linear model predicts."""
-    peaks = linear_peaks(parameters, FULL_CHARGE)
+def stage_peaks(dc_log):
+    """Each stage's measured peak output current at 500 fC, in uA, from the DC bench's run."""
+    peaks = {index: parse_figure(dc_log, f"stage_peak{index}_ua") for index in (1, 2, 3)}
+    for index, peak in peaks.items():
+        if not peak > 0:
+            raise ModelError(f"stage {index}'s 500 fC peak {peak:g} uA is not positive")
+    return peaks
+
+
+def add_compression(parameters, dc_folder, measured):
+    """Each stage's compression at its measured 500 fC peak output (uA, by stage), and the
+    output mirror's at the third stage's peak."""
     sweeps = (("dc_input.dat", 1), ("dc_second.dat", 2), ("dc_third.dat", 3))
     for name, index in sweeps:
         inputs, (outputs,) = read_table(Path(dc_folder) / name, False)
-        peak = peaks[f"peak{index}"]
+        peak = measured[index]
         gain = parameters[f"gain{index}"]
         parameters[f"compression{index}"] = compression(inputs * 1e6, outputs * 1e6, peak / gain)
         parameters[f"peak{index}"] = peak
 
+    # the holder's correction is a kHz loop, so the mirror sees the third stage's peak
     inputs, (out,) = read_table(Path(dc_folder) / "dc_output.dat", False)
-    parameters["compression_out"] = compression(inputs * 1e6, out, peaks["peak_load"])
-    parameters["peak_out"] = parameters["gain_out"] * peaks["peak_load"]
-    return peaks
+    parameters["compression_out"] = compression(inputs * 1e6, out, measured[3])
+    parameters["peak_out"] = parameters["gain_out"] * measured[3]
 
 
 def check_dc_baseline(dc_log, tolerance_mv=1.0):
@@ -290,10 +299,10 @@ def check_dc_baseline(dc_log, tolerance_mv=1.0):
     return level
 
 
-def extract(ac_folder, dc_folder, resting_in_v):
+def extract(ac_folder, dc_folder, resting_in_v, measured):
     parameters = extract_linear(ac_folder, resting_in_v)
-    peaks = add_compression(parameters, dc_folder)
-    return parameters, peaks
+    add_compression(parameters, dc_folder, measured)
+    return parameters, linear_peaks(parameters, FULL_CHARGE)
 
 
 # Decks
@@ -309,8 +318,25 @@ def block_deck(bench, header, netlist, code=16):
         ".end", ""])
 
 
+def module_parameters(source=MODEL_SOURCE):
+    """Names of the model's parameters, in the order of the Verilog-A source."""
+    text = Path(source).read_text()
+    return re.findall(r"^\s*parameter\s+real\s+(\w+)", text, re.M)
+
+
 def model_card(parameters):
-    values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
+    """The .model card; its keys must be exactly the module's parameters."""
+    known = module_parameters()
+    unknown = sorted(set(parameters) - set(known))
+    missing = [name for name in known if name not in parameters]
+    if unknown or missing:
+        parts = []
+        if unknown:
+            parts.append(f"unknown parameters {', '.join(unknown)}")
+        if missing:
+            parts.append(f"missing parameters {', '.join(missing)}")
+        raise ModelError("model card: " + "; ".join(parts))
+    values = " ".join(f"{name}={parameters[name]:.9g}" for name in known)
     return f".model shaper cocshaper_model {values}"
 
 
@@ -340,11 +366,28 @@ def simulate(folder, name, text):
     deck = Path(folder) / f"{name}.spice"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
-    run_batch(deck, folder, log, TIMEOUT_S)
+    try:
+        run_batch(deck, folder, log, TIMEOUT_S)
+    except RunError:
+        check_parameters(name, log)
+        raise
+    check_parameters(name, log)
     output = log.read_text(errors="replace")
     if re.search(r"^\s*error", output, re.I | re.M) or "aborted" in output:
         raise ModelError(f"{name}: ngspice reported an error, see {log}")
     return output
+
+
+def check_parameters(name, log):
+    """ngspice only warns on a parameter that the model does not know, and skips the
+    analyses, still exiting 0, when one is out of its range."""
+    try:
+        output = Path(log).read_text(errors="replace")
+    except OSError:
+        return
+    refused = re.search(r"^.*(unrecognized parameter|out of bounds).*$", output, re.I | re.M)
+    if refused:
+        raise ModelError(f"{name}: {refused.group(0).strip()}, see {log}")
 
 
 def peak_error(model_mv, channel_mv):
@@ -379,12 +422,16 @@ def run(header, netlist, folder):
         ac_log, dc_log, channel_log = [future.result() for future in futures]
 
     check_dc_baseline(dc_log)
-    parameters, peaks = extract(folder / "ac", folder / "dc", parse_figure(ac_log, "resting_in_v"))
+    measured = stage_peaks(dc_log)
+    parameters, peaks = extract(folder / "ac", folder / "dc", parse_figure(ac_log, "resting_in_v"),
+                                measured)
     model_log = simulate(folder, "model", model_deck(osdi, parameters, header))
 
     channel = [parse_figure(channel_log, f"run_peak{q}_mv") for q in (100, 500)]
     model = [parse_figure(model_log, f"run_peak{q}_mv") for q in (100, 500)]
     figures = [(f"model_{name}", value) for name, value in sorted(parameters.items())]
+    figures += [(f"stage_peak{index}_ua", measured[index]) for index in (1, 2, 3)]
+    figures += [(f"linear_peak{index}_ua", peaks[f"peak{index}"]) for index in (1, 2, 3)]
     figures += [("linear_peak500_mv", peaks["peak_mv"]),
                 ("holder_sink_ua", parse_figure(dc_log, "holder_sink_ua")),
                 ("channel_peak100_mv", channel[0]), ("model_peak100_mv", model[0]),

@@ -87,7 +87,7 @@ def block_parameters(folder, header, netlist, code, dc=True):
     parameters = model.extract_linear(folder / "ac", model.parse_figure(logs[0], "resting_in_v"))
     if dc:
         model.check_dc_baseline(logs[1])
-        model.add_compression(parameters, folder / "dc")
+        model.add_compression(parameters, folder / "dc", model.stage_peaks(logs[1]))
     return parameters
 
 

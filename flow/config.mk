@@ -22,18 +22,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY = 0.6
-export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Liberty's fanout limit of 8 holds on the clock net too, so the leaves of the
 # tree get at most 8 registers each.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-
-# routing
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-
-# The platform's decap cells in the fill list break the routed layout's rules.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # per-corner slack report
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

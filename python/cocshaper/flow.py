@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,6 +24,10 @@ AGREEMENT_NS = 1e-3
 
 SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 ROUTE_KEY = "detailedroute__route__drc_errors"
+DRC_DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "drc" / "ihp-sg13g2.drc"
+DRC_FOLDER = "drc"
+DRC_REPORT = "trim_reg.lyrdb"
+DRC_TIMEOUT_S = 900
 FINISH_KEYS = {
     "setup_ws_ns": "finish__timing__setup__ws",
     "hold_ws_ns": "finish__timing__hold__ws",
@@ -159,6 +164,67 @@ def run_flow(work_home, flow_home):
     return wall_s
 
 
+def run_drc(work_home, pdk_root):
+    """Run the kit's KLayout DRC (main table, one thread) on the routed GDS."""
+    deck = Path(pdk_root) / DRC_DECK
+    if not deck.is_file():
+        raise FlowError(f"the kit's DRC deck {deck} is missing")
+    gds = work_home / "results" / RESULT_FOLDER / "6_final.gds"
+    if not gds.is_file():
+        raise FlowError(f"the routed layout {gds} is missing")
+    if shutil.which("klayout") is None:
+        raise FlowError("klayout not found")
+
+    folder = work_home / DRC_FOLDER
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    report = folder / DRC_REPORT
+    command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", "topcell=trim_reg",
+               "-rd", f"report={report}", "-rd", f"log={folder / 'drc.log'}",
+               "-rd", "threads=1", "-rd", "run_mode=deep"]
+    with (folder / "klayout.log").open("w") as stream:
+        try:
+            result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=DRC_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"the DRC timed out after {DRC_TIMEOUT_S} s, see {folder}") from None
+    if result.returncode != 0:
+        raise FlowError(f"the DRC stopped with exit code {result.returncode}, see {folder}")
+
+
+def read_drc_report(text, name=DRC_REPORT, top_cell="trim_reg"):
+    """Return {rule: count} of the violations in a KLayout report database.
+
+    A report that names no rules, or another top cell, was not made by the kit's deck on
+    this layout, and fails.
+    """
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"{name} is not a report database ({error})") from None
+    if root.tag != "report-database":
+        raise FlowError(f"{name} is not a report database (root {root.tag!r})")
+    if root.findtext("top-cell") != top_cell:
+        raise FlowError(f"{name} checks {root.findtext('top-cell')!r}, not {top_cell!r}")
+    categories = root.find("categories")
+    rules = set()
+    if categories is not None:
+        rules = {category.findtext("name") for category in categories.iter("category")}
+    if not rules:
+        raise FlowError(f"{name} names no rules, so no check ran")
+    items = root.find("items")
+    if items is None:
+        raise FlowError(f"{name} has no list of violations")
+
+    counts = {}
+    for item in items.findall("item"):
+        rule = (item.findtext("category") or "").strip().strip("'")
+        if rule not in rules:
+            raise FlowError(f"{name} has a violation of unknown rule {rule!r}")
+        counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
 def figures(work_home):
     """Read the routed design's figures from a finished WORK_HOME."""
     reports = work_home / "reports" / RESULT_FOLDER
@@ -174,7 +240,8 @@ def figures(work_home):
         if abs(finish[figure] - ours) > AGREEMENT_NS:
             raise FlowError(f"6_report.json gives {figure} {finish[figure]:g}, "
                             f"the slack report {ours:g}")
-    return slacks, setup_ns, hold_ns, violations, finish
+    drc = read_drc_report(read_text(work_home / DRC_FOLDER / DRC_REPORT))
+    return slacks, setup_ns, hold_ns, violations, finish, drc
 
 
 def main(argv=None, environ=None):
@@ -199,7 +266,11 @@ def main(argv=None, environ=None):
             if not flow_home or not (Path(flow_home) / "Makefile").is_file():
                 raise FlowError(f"FLOW_HOME ({flow_home!r}) holds no OpenROAD-flow-scripts")
             wall_s = run_flow(work_home, Path(flow_home).resolve())
-        slacks, setup_ns, hold_ns, violations, finish = figures(work_home)
+            pdk_root = environ.get("PDK_ROOT")
+            if not pdk_root:
+                raise FlowError("PDK_ROOT is not set, so the kit's DRC cannot run")
+            run_drc(work_home, pdk_root)
+        slacks, setup_ns, hold_ns, violations, finish, drc = figures(work_home)
     except FlowError as error:
         print(f"cocshaper.flow: {error}", file=sys.stderr)
         return 1
@@ -207,6 +278,9 @@ def main(argv=None, environ=None):
     print(f"setup_slack_ns = {setup_ns:.4f}")
     print(f"hold_slack_ns = {hold_ns:.4f}")
     print(f"route_violations = {violations}")
+    print(f"drc_violations = {sum(drc.values())}")
+    for rule, count in sorted(drc.items()):
+        print(f"drc rule {rule}: {count}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks['max', corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks['min', corner]:.4f}")

@@ -177,5 +177,15 @@ model-records: $(MODEL_RECORDS) doc/peaking_vs_code.png
 build/records/%.csv: model/cocshaper.va python/cocshaper/model.py python/cocshaper/records.py $(CELL_NETLISTS) $(EXTRACTED)
 	PYTHONPATH=python $(PYTHON) -m cocshaper.records $* build/records
 
+# the model's INL beside the transistors' on the linearity bench's nine charges, at the
+# three corners, for the datasheet
+.PHONY: model-inl
+model-inl: build/records/inl_nine.csv
+
+build/records/inl_nine.csv: $(PLOT_LINEARITY) benches/model/records_inl_nine.spice model/cocshaper.va \
+		python/cocshaper/model.py python/cocshaper/records.py python/cocshaper/inl.py \
+		$(CELL_NETLISTS) $(EXTRACTED)
+	PYTHONPATH=python $(PYTHON) -m cocshaper.records inl_nine build/records
+
 doc/peaking_vs_code.png: build/records/codes.csv python/cocshaper/plot_figures.py
 	PYTHONPATH=python $(PYTHON) -m cocshaper.plot_figures codes $< $@

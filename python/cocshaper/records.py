@@ -23,6 +23,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 SCHEMATIC_CELLS = ("bias_dac", "cdta_input", "output_stage", "baseline_holder")
 EXTRACTED_CELLS = ("cdta_second", "cdta_third")
 CODES = range(32)
+LINEARITY_LOG = ROOT / "build" / "plots" / "linearity_{corner}" / "run.log"
 TRAINS = ((100e-15, 10e-6), (500e-15, 50e-6))
 WORKERS = int(os.environ.get("RECORD_WORKERS", "4"))
 
@@ -121,6 +122,36 @@ def record_inl(base, osdi):
     return rows
 
 
+def record_inl_nine(base, osdi):
+    """The model's INL beside the transistors' on the linearity bench's nine charges."""
+    rows = []
+    for name, corner in corners().items():
+        log_path = Path(str(LINEARITY_LOG).format(corner=name))
+        try:
+            channel_points = read_points(log_path.read_text(errors="replace"))
+        except OSError:
+            raise RecordError(f"{log_path.relative_to(ROOT)} is missing (make plots)") from None
+
+        folder = base / "inl_nine" / name
+        header, netlist = prepare(folder, corner)
+        parameters = block_parameters(folder, header, netlist, 16)
+        log = run_model(folder, "model_inl_nine", osdi, parameters, header, "records_inl_nine.spice")
+        model_points = read_points(log)
+
+        charges = sorted(charge for charge, _ in channel_points)
+        if sorted(charge for charge, _ in model_points) != charges or len(charges) != 9:
+            raise RecordError(f"{name}: the model's charges {sorted(dict(model_points))} are not "
+                              f"the transistors' {charges}")
+        channel_inl, channel_worst = inl_percent(channel_points)
+        model_inl, model_worst = inl_percent(model_points)
+        rows.append({"corner": name, "channel_inl_pct": f"{channel_inl:.3f}",
+                     "channel_worst_fc": f"{channel_worst:g}", "model_inl_pct": f"{model_inl:.3f}",
+                     "model_worst_fc": f"{model_worst:g}",
+                     "channel_peak500_mv": f"{dict(channel_points)[500.0]:.2f}",
+                     "model_peak500_mv": f"{dict(model_points)[500.0]:.2f}"})
+    return rows
+
+
 def record_codes(base, osdi):
     tasks = []
     for name, corner in corners().items():
@@ -187,7 +218,8 @@ def record_train(base, osdi):
     return rows
 
 
-RECORDS = {"inl": record_inl, "codes": record_codes, "train": record_train}
+RECORDS = {"inl": record_inl, "inl_nine": record_inl_nine, "codes": record_codes,
+           "train": record_train}
 
 
 def write_table(path, rows):

@@ -32,7 +32,7 @@ module trim_reg_reset_tb;
     foreach (outputs[i]) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown_outputs++;
-        $display("unknown output bit %0d (%b) at %0t ns, %s", i, outputs, $time, where);
+        $display("unknown output bit %0d (%b) at %0t, %s", i, outputs, $time, where);
       end
     end
   endfunction
@@ -46,6 +46,9 @@ module trim_reg_reset_tb;
   endtask
 
   initial begin
+    // %t prints in the finest precision of the design (ps) unless told otherwise
+    $timeformat(-9, 0, " ns", 0);
+
     // reset from power-up with every other input still unknown
     #(HalfPeriod) rst_n = 1'b0;
     #1 sample("reset asserted");

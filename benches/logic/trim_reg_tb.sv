@@ -67,7 +67,7 @@ module trim_reg_tb;
     if (trim !== expected_trim || sdo !== expected_sdo) begin
       failures++;
       if (failures <= 10)
-        $display("mismatch at %0t ns (%s): trim %b sdo %b, expected trim %b sdo %b", $time, where,
+        $display("mismatch at %0t (%s): trim %b sdo %b, expected trim %b sdo %b", $time, where,
                  trim, sdo, expected_trim, expected_sdo);
     end
   endfunction
@@ -125,13 +125,16 @@ module trim_reg_tb;
     readbacks++;
     if (seen !== expected) begin
       failures++;
-      if (failures <= 10) $display("read-back at %0t ns gave %b, expected %b", $time, seen, expected);
+      if (failures <= 10) $display("read-back at %0t gave %b, expected %b", $time, seen, expected);
     end
   endtask
 
   initial begin
     int choice;
     logic [4:0] code;
+
+    // %t prints in the finest precision of the design (ps) unless told otherwise
+    $timeformat(-9, 0, " ns", 0);
 
     rst_n = 1'b0;
     model_reset();

@@ -67,10 +67,11 @@ one rising edge with load high. The shift register keeps its word during the loa
 the five bits shifted out on sdo ahead of the next word read back the code in use. The
 tester changes its inputs on the falling edge of sclk.
 
-The register is synthesised and routed by the kit's stock OpenROAD flow (``make flow``). It
-has 38 cells, among them 10 ``sg13g2_dfrbpq_1`` flip-flops and a 3-buffer clock tree, on
-791 um2 of cells in a 59.5 x 56.7 um core. The block is 95 x 95 um, a size set by the stock
-power ring and straps, not by the logic.
+The register is synthesised and routed by the kit's stock OpenROAD flow (``make flow``), with
+the platform's own tracks, routing adjustment and fill cells, and its routed GDS passes the
+kit's KLayout DRC with no violation. It has 38 cells, among them 10 ``sg13g2_dfrbpq_1``
+flip-flops and a 3-buffer clock tree, on 791 um2 of cells in a 59.5 x 56.7 um core. The block
+is 95 x 95 um, a size set by the stock power ring and straps, not by the logic.
 
 Operating conditions
 --------------------
@@ -128,6 +129,7 @@ Unknown outputs after reset          0                0            Icarus       
 Setup slack, 20 ns sclk              at least 0       7.20 ns      slow                7.20 ns   routed
 Hold slack                           at least 0       0.18 ns      fast                0.18 ns   routed
 Routing violations                   0                0            detailed route                routed
+DRC violations, kit's KLayout deck   0                0            main rule set                 routed
 ===================================  ===============  ===========  ==================  ========  =========
 
 The stretch rows gate nothing: the INL reaches 0.74 % at ff_hot against 0.5 %, and the
@@ -136,7 +138,8 @@ The peaking-time span at code 31 reaches -16.8 %, because about 0.2 us of pole d
 scale with the code while the time constants span more than 25 %. The output step for a 20 mV
 supply step reads 0.83 % at ss_cold on the schematics and 0.96 to 1.22 % with the drawn
 blocks extracted, whose copy nodes' wiring lets the supply edge through (see the design
-notes). The routed register's figures are the flow's own timing and router check.
+notes). The routed register's timing and routing figures are the flow's own, and its DRC
+figure is the kit's KLayout deck run on the routed GDS by the flow bench.
 
 Peak against charge
 -------------------
@@ -158,13 +161,15 @@ Peaking time against the code
 .. image:: peaking_vs_code.png
 
 From ``make model-records``: the model at each of the 32 codes and three corners, with its
-parameters measured by the block benches at that code and corner. The model peaks 41 to
-54 ns later than the channel at code 16 (1.060, 1.038 and 1.106 us at tt, ss_cold and ff_hot,
-against 1.012, 0.997 and 1.052 us), so the curves sit that much above the transistors'. On the
-model the span from code 16 is -15.1 % at code 31 and +130 % at code 0 at tt (-16.8 and +140 %
-on the transistors), and one code step moves the peaking time by at most 3.7 % above code 8.
-The trim itself is judged on the transistors at every corner (``trim``), where it picks code
-16 at tt and lands within 0.998 to 1.012 us.
+parameters measured by the block benches at that code and corner. Only the model is plotted.
+At code 16 it peaks 41 to 54 ns later than the transistors (1.060, 1.038 and 1.106 us at tt,
+ss_cold and ff_hot, against 1.012, 0.997 and 1.052 us in the sign-off run), so the
+transistors' curves would sit about that much lower. On the model the span from code 16 is
+-15.1 % at code 31 and +130 % at code 0 at tt (-16.8 and +140 % on the transistors), and one
+code step moves the peaking time by at most 3.7 % above code 8. The trim itself is judged on
+the transistors at every corner (``trim``). It measures the code that its fit chooses and
+the neighbour on the side of the error, keeps the closer, and fails if that code is clamped
+at 0 or 31 or lands more than 3 % from 1.00 us.
 
 Noise
 -----
@@ -196,9 +201,11 @@ Model
 -----
 
 The Verilog-A model holds the input conductance, three stages of the form
-``gain / (1 + a1 s + a2 s^2 + a3 s^3)`` with a compression at their own 500 fC peak, the output
-mirror's gain, pole and compression into its load, and the baseline holder's crossing. Its
-parameters at tt, from the ``model`` bench:
+``gain / (1 + a1 s + a2 s^2 + a3 s^3)`` with a compression read at each stage's measured
+500 fC peak, the output mirror's gain, pole and compression into its load, and the baseline
+holder's crossing. No parameter has a usable default, so a card that leaves one out, or
+names one the model does not know, fails the run. Its parameters at tt, from the ``model``
+bench (``signoff sim signoff/cocshaper.toml model --corner tt``):
 
 =================================  ===================  ==========================================
 Parameter                          tt                   Meaning
@@ -206,19 +213,22 @@ Parameter                          tt                   Meaning
 g_in                               0.567 mS             input conductance (17.6 ns with 10 pF)
 gain1, gain2, gain3                0.998, 3.81, 0.974   stage current gains
 a1_1, a1_2, a1_3                   291, 425, 428 ns     s coefficient of each stage
-compression1, 2, 3                 0.00, 0.22, 0.69 %   gain lost at each stage's 500 fC peak
+compression1, 2, 3                 0.00, 0.22, 0.67 %   gain lost at each stage's 500 fC peak
+peak1, peak2, peak3                1.48, 2.52, 1.72 uA  each stage's measured 500 fC peak
 gain_out, tau_mirror               9.06, 72 ns          output mirror
-compression_out                    2.94 %               output mirror and load at 500 fC
+compression_out                    2.88 %               output mirror and load at 500 fC
 r_out, c_out                       26.6 kOhm, 0.68 pF   load at out, besides the ADC's 1 pF
 f_holder                           1.06 kHz             holder's crossing
 =================================  ===================  ==========================================
 
 Against the transistors the peaks agree within +0.28 % (tt), +1.44 % (ss_cold) and -1.76 %
-(ff_hot). The model peaks 48 ns later than the channel at tt (1.060 against 1.012 us): it
-follows the channel's small-signal response, which peaks at 1.060 us too. The channel's
-transient peaks earlier as the charge grows (1.056 us at 5 fC, 1.012 us at 100 fC and
-0.943 us at 500 fC, ``make plots``), so the difference is a large-signal effect. Which stage
-makes it was not isolated.
+(ff_hot). The ss_cold and ff_hot figures come from the sign-off run before the compressions
+were read at the measured peaks, which moved the tt figure from +0.283 to +0.280 %. The model
+peaks 48 ns later than the channel at tt (1.060 against 1.012 us). Why is not verified. The
+channel's transient peaks earlier as the charge grows (1.056 us at 5 fC, 1.012 us at 100 fC
+and 0.943 us at 500 fC, ``make plots``), which a model linear but for static compressions
+does not follow, but no committed bench shows that the channel's small-signal response peaks
+where the model does.
 
 Supply current by block
 -----------------------

@@ -35,14 +35,16 @@ First review
    * - R2
      - With g Rs = 1 and N0 = 0 the trim cannot reach -25 % of tau, and code 0 stops every gm.
      - serious
-     - Weak-inversion pairs with g Rs about 0.45 and I_trim = I_unit (8 + code).
+     - Weak-inversion pairs with g Rs about 0.45 and I_trim = I_unit (4 + code) (8 + code in
+       the first cut, see F5 and B2).
      - span on tau met at tt, span on the peaking time open (see F5)
      - open, see S4
    * - R3
      - A straight line through codes 8 and 24 picks a code up to 5.6 % off, because tau is
        hyperbolic in the code.
      - serious
-     - The trim procedure fits t = a + b/(8 + code) and verifies the chosen code.
+     - The trim procedure fits t = a + b/(4 + code), measures the chosen code and its
+       neighbour on the side of the error, and fails when clamped or more than 3 % off (G11).
      - ``tests/test_trim.py``, row trim_peaking
      - met at every corner
    * - R4
@@ -285,7 +287,8 @@ built, and were worked through before the parts landed.
        this large-signal effect was not isolated.
      - moderate
      - The model is judged on peak amplitude, and both peaking times are printed. The
-       peaking-time record gives the model's figures with this offset stated.
+       peaking-time record gives the model's figures with this offset stated. That the
+       small-signal response peaks where the model does is not verified (G13).
      - ``model`` (channel_peaking100_us, model_peaking100_us)
      - printed
    * - M3
@@ -304,3 +307,74 @@ built, and were worked through before the parts landed.
      - The testbench compares sdo and trim with the reference model on every edge.
      - ``logic`` (logic_bench), planted fault load_edge_shifts
      - met, caught (8,944 failures)
+
+Review of the channel with its integrators drawn
+------------------------------------------------
+
+The channel was read and run again with cdta_second and cdta_third drawn and extracted, by
+reviewers with no part in its design, one of them on the model, the trim procedure, the
+logic and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - G11
+     - The trim procedure printed the measured time of its chosen code without judging it. A
+       curve that needs a code past 31 gave code 31 at 1.914 us with exit status 0, and a
+       curve of the fit's shape with N0 = 8 or 1 got a code one off (1.033 or 0.950 us where
+       the neighbour gives 1.000 us).
+     - serious
+     - The procedure measures the neighbour on the side of the error and keeps the closer
+       code. It fails with the reason when the code is clamped at 0 or 31 or lands more than
+       3 % from the target, which is an argument of the procedure.
+     - ``tests/test_trim.py`` (N0 = 8 and 1 curves, clamps at both ends, 3 % edge), ``trim``
+       (trim_peaking)
+     - fixed
+   * - G12
+     - The model's parameters had realistic defaults, and ngspice only warns on an unknown
+       name, so a card with gain_outt ran with exit status 0 on the default gain.
+     - serious
+     - Every default lies outside its parameter's range, so a missing parameter stops the
+       run. The card must hold exactly the module's parameters, and an unknown-parameter
+       warning or an out-of-range parameter in the log fails the run.
+     - ``tests/test_model.py``, ``tests/test_model_known_answer.py`` (unknown and missing
+       parameters on the compiled model), ``model`` (model_agreement)
+     - fixed
+   * - G13
+     - The 48 ns later peaking of the model was explained by an FFT of the channel's AC
+       response that no bench makes. The model's INL was not compared with the transistors',
+       and its compressions were read at the model's own predicted stage peaks.
+     - moderate
+     - The explanation is withdrawn and the offset stated as not verified. The DC bench
+       measures each stage's 500 fC peak in the chain (1.48, 2.52, 1.72 uA at tt, against
+       1.42, 2.52, 1.76 uA predicted), and the compressions are read there.
+       ``make model-inl`` gives the model's INL beside the transistors' on the nine
+       linearity charges at three corners.
+     - ``model`` (stage_peak figures), ``make model-inl``
+     - fixed; peaking offset open
+   * - G14
+     - The flow replaced the platform's tracks and global-route adjustment (0.3 against
+       0.05) and dropped the decap cells for an unnamed rule, and no DRC ran on the routed
+       GDS.
+     - moderate
+     - The platform's tracks, adjustment and fill are used. The flow bench runs the kit's
+       KLayout DRC on the routed GDS and fails when it cannot run or its report cannot be
+       read. The decap failure did not reproduce (design notes).
+     - ``flow`` (flow_route, own row flow_drc)
+     - met, 0 violations
+   * - G15
+     - Stale statements: the DAC law in R2, the text of the peaking time against the code,
+       the run_tt.sh comment, INL 0.53 against 0.52 % at tt, the register testbenches
+       printing ps as ns. No known-answer test ran the compiled model.
+     - minor
+     - Each corrected. Three ideal integrators on the compiled model must peak 2 tau after
+       the charge at 2 exp(-2) Q/tau (2.000 us and 27.03 mV against 27.07 mV).
+     - ``tests/test_model_known_answer.py``, the documents
+     - fixed

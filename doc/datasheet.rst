@@ -151,9 +151,20 @@ from 5 to 500 fC, with slopes from 0.72 mV/fC (ff_hot) to 0.84 mV/fC (ss_cold). 
 deviation from the least-squares line is at 500 fC at every corner: 0.52 % of full scale at
 tt, 0.63 % at ss_cold and 0.74 % at ff_hot.
 
-The model gives 0.59 % (tt), 0.66 % (ss_cold) and 0.64 % (ff_hot) over 50 charges from 10 to
-500 fC (``make model-records``). Its worst point is at 10 fC, where the transistors' is at
-500 fC.
+On the same nine charges the Verilog-A model, with its parameters from the block benches at
+each corner, gives (``make model-inl``, which reruns the transistors' bench too):
+
+=========  ================  ==========  =========================
+Corner     INL, transistors  INL, model  500 fC, transistors/model
+=========  ================  ==========  =========================
+tt         0.525 %           0.568 %     401.5 / 398.2 mV
+ss_cold    0.625 %           0.630 %     422.1 / 424.7 mV
+ff_hot     0.735 %           0.605 %     362.3 / 353.4 mV
+=========  ================  ==========  =========================
+
+Both are worst at 500 fC at every corner. Over 50 charges from 10 to 500 fC the model gives
+0.59 % (tt), 0.66 % (ss_cold) and 0.64 % (ff_hot), with its worst point at 10 fC
+(``make model-records``, before the compressions were read at the measured stage peaks).
 
 Peaking time against the code
 -----------------------------

@@ -357,7 +357,8 @@ logic and the documents.
        1.42, 2.52, 1.76 uA predicted), and the compressions are read there.
        ``make model-inl`` gives the model's INL beside the transistors' on the nine
        linearity charges at three corners.
-     - ``model`` (stage_peak figures), ``make model-inl``
+     - ``model`` (stage_peak figures), ``make model-inl`` (model 0.57, 0.63, 0.61 % against
+       0.52, 0.63, 0.74 % on the transistors at tt, ss_cold, ff_hot)
      - fixed; peaking offset open
    * - G14
      - The flow replaced the platform's tracks and global-route adjustment (0.3 against

@@ -180,7 +180,9 @@ transistors' curves would sit about that much lower. On the model the span from 
 code step moves the peaking time by at most 3.7 % above code 8. The trim itself is judged on
 the transistors at every corner (``trim``). It measures the code that its fit chooses and
 the neighbour on the side of the error, keeps the closer, and fails if that code is clamped
-at 0 or 31 or lands more than 3 % from 1.00 us.
+at 0 or 31 or lands more than 3 % from 1.00 us. At tt the fit chooses code 16, which peaks at
+1.012 us, and its neighbour 17 peaks at 0.993 us, so the trim keeps 17
+(``signoff sim signoff/cocshaper.toml trim --corner tt``).
 
 Noise
 -----

@@ -336,7 +336,7 @@ logic and the documents.
        3 % from the target, which is an argument of the procedure.
      - ``tests/test_trim.py`` (N0 = 8 and 1 curves, clamps at both ends, 3 % edge), ``trim``
        (trim_peaking)
-     - fixed
+     - fixed; at tt the trim moves from code 16 (1.012 us) to 17 (0.993 us)
    * - G12
      - The model's parameters had realistic defaults, and ngspice only warns on an unknown
        name, so a card with gain_outt ran with exit status 0 on the default gain.

@@ -234,9 +234,8 @@ r_out, c_out                       26.6 kOhm, 0.68 pF   load at out, besides the
 f_holder                           1.06 kHz             holder's crossing
 =================================  ===================  ==========================================
 
-Against the transistors the peaks agree within +0.28 % (tt), +1.44 % (ss_cold) and -1.76 %
-(ff_hot). The ss_cold and ff_hot figures come from the sign-off run before the compressions
-were read at the measured peaks, which moved the tt figure from +0.283 to +0.280 %. The model
+Against the transistors the peaks agree within +0.28 % (tt), +1.43 % (ss_cold) and -1.75 %
+(ff_hot) (``signoff sim signoff/cocshaper.toml model``, one corner at a time). The model
 peaks 48 ns later than the channel at tt (1.060 against 1.012 us). Why is not verified. The
 channel's transient peaks earlier as the charge grows (1.056 us at 5 fC, 1.012 us at 100 fC
 and 0.943 us at 500 fC, ``make plots``), which a model linear but for static compressions

@@ -279,7 +279,7 @@ built, and were worked through before the parts landed.
        judgement, on the same netlists as the channel benches.
      - ``model`` (model_agreement), planted fault output_copy_count (caught by
        shape_peak_tt, the model follows it to within 2.2 %)
-     - met, -1.76 to +1.44 %
+     - met, -1.75 to +1.43 %
    * - M2
      - Judged on peaking time, the model would miss the channel by 48 ns at tt. The channel's
        transient peaks earlier as the charge grows (1.056 us at 5 fC, 0.943 us at 500 fC),

@@ -415,9 +415,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -80 -200 0 0 {name=RB
-value=224k
+value=282k
 w=0.5u
-l=430u
+l=540u
 b=0
 m=1
 model=rppd
@@ -466,8 +466,9 @@ T {MPRC: cascode, pd does
 not follow vdd} 0 -500 0 0 0.25 0.25 {}
 T {MRD 50/8 as five 10 um fingers,
 the pair's own: replica at its idle density} -340 -330 0 0 0.25 0.25 {}
-T {RB 224 kOhm: pd at 0.35 V,
-0.18 V of tail headroom} -340 -230 0 0 0.25 0.25 {}
+T {RB 282 kOhm: pd at 0.40 V,
+tails keep 50 mV at the
+ff_hot peak} -340 -230 0 0 0.25 0.25 {}
 T {RF 250 kOhm, CF1 and CF2 5 pF each (4 units): with the gate of M2
 a corner near 40 kHz that settles within 40 us of power-up} 100 -130 0 0 0.25 0.25 {}
 
@@ -547,8 +548,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CB
-w=8.2u
-l=8.2u
+w=6.6u
+l=6.6u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -621,9 +622,9 @@ T {R3, R4 62 kOhm: 0.1 V of
 degeneration quiets the load} 680 -400 0 0 0.25 0.25 {}
 T {M3, M4 4/2: z-side branch
 and its copy into o} 680 -230 0 0 0.25 0.25 {}
-T {CB 100 fF: matches the ground
-capacitance of o, so a supply
-edge moves n1 and o alike} 800 -40 0 0 0.25 0.25 {}
+T {CB 65 fF: with n1's extracted
+wiring, matches o's ground capacitance,
+so a supply edge moves n1 and o alike} 800 -40 0 0 0.25 0.25 {}
 T {M1, M2 80/8: weak inversion} 660 130 0 0 0.25 0.25 {}
 T {RS 6.1 kOhm: gm Rs/2 near 0.15,
 light for the tau span} 840 230 0 0 0.25 0.25 {}

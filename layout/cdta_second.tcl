@@ -327,19 +327,20 @@ foreach net {pmf ksf ksf z z pdf pdf} {
 }
 set mright [expr {15.5 + 6 * 31.0 + 15.0}]
 
-# mirror balance capacitor, 8.2 um, first beside the PMOS row to keep the n1 track short
+# mirror balance capacitor, first beside the PMOS row to keep the n1 track short
+set cb 6.6
 set p [sg13g2::cap_cmim_defaults]
-dict set p w 8.2
-dict set p l 8.2
+dict set p w $cb
+dict set p l $cb
 set xb [expr {max($pright, $mright) + 6.0}]
 set yb [expr {$channel_top + 12.0}]
 place cap_cmim CB $p $xb $yb
-set yp [expr {$yb - 4.7 - 1.2}]
-rect metal6 [expr {$xb - 0.82}] [expr {$yp - 0.82}] [expr {$xb + 0.82}] [expr {$yb - 3.0}]
+set yp [expr {$yb - $cb / 2.0 - 1.8}]
+rect metal6 [expr {$xb - 0.82}] [expr {$yp - 0.82}] [expr {$xb + 0.82}] [expr {$yb - $cb / 2.0 + 1.1}]
 via via5 $xb $yp 0.31
 rect metal5 [expr {$xb - 0.35}] [expr {$yp - 0.35}] [expr {$xb + 0.35}] [expr {$yp + 0.35}]
-set xq [expr {$xb - 3.0}]
-rect metal5 [expr {$xq - 0.35}] [expr {$yp - 0.35}] [expr {$xq + 0.35}] [expr {$yb - 4.0}]
+set xq [expr {$xb - $cb / 2.0 + 1.1}]
+rect metal5 [expr {$xq - 0.35}] [expr {$yp - 0.35}] [expr {$xq + 0.35}] [expr {$yb - $cb / 2.0 + 0.1}]
 foreach xv [list $xb $xq] net {n1 vss} {
     via via4 $xv $yp
     pad metal4 $xv $yp
@@ -356,7 +357,7 @@ set x [resistor R4 2 60 $x $rbase vdd p4]
 set x [resistor RX 6 62.5 $x $rbase o oc]
 set x [resistor RS 1 11.6 $x $rbase s1 s2]
 set x [resistor RF 8 60.87 $x $rbase pd pdf]
-set x [resistor RB 10 43 $x $rbase rb vss]
+set x [resistor RB 10 54 $x $rbase rb vss]
 set x [resistor RN 6 48.67 $x $rbase rs ksf]
 set upper 1
 set rbase [expr {$rbase + 71.0}]

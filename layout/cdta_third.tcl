@@ -144,7 +144,7 @@ row upper
 chain RSK 0.5 192 8 ks vss
 chain RRS 0.5 342 16 rsd vss
 chain RN 0.5 292 14 rs ksf
-chain RB 0.5 430 22 rb vss
+chain RB 0.5 540 24 rb vss
 chain RS 1.5 5 2 s1 s2
 chain RF 0.5 487 22 pd pdf
 mos nmos MBC 2 8 1 ib ib nb
@@ -280,7 +280,7 @@ proc caps {frame strap_top list} {
 }
 set groups {}
 caps [expr {$top + 1.8}] 0 {z vss 24 28.9}
-caps "" [expr {$base(lower) - $top - 1.8}] {pmf vdd 4 28.85 ksf vss 8 28.85 pdf vss 8 28.85 n1 vss 1 10}
+caps "" [expr {$base(lower) - $top - 1.8}] {pmf vdd 4 28.85 ksf vss 8 28.85 pdf vss 8 28.85 n1 vss 1 13.9}
 set mirror ""
 
 # Drops

@@ -23,7 +23,25 @@ foreach q 5 10 20 50 100 200 300 400 500
   meas tran top max v(out) from=5u to=9u
   let peak = (top - baseline)*1000
   echo "linpoint $q $&peak"
+
+  * peaking time at the two ends of the range, for the walk with charge
+  let slope = deriv(v(out))
+  meas tran tpeak when slope=0 fall=1 from=5.3u to=9u
+  let peaking = (tpeak - 5.01u)*1e6
+  if $q eq 5
+    set peaking_low = $&peaking
+  end
+  if $q eq 500
+    set peaking_high = $&peaking
+  end
   destroy all
 end
+
+let low = $peaking_low
+let high = $peaking_high
+let walk = 100*(high - low)/low
+echo "peaking_5fc_us = $&low"
+echo "peaking_500fc_us = $&high"
+echo "peaking_walk_pct = $&walk"
 .endc
 .end

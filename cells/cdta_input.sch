@@ -29,7 +29,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -2900 -130 0 0 {name=MBC
 w=2u
 l=8u
 ng=1
-m=10
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -38,8 +38,9 @@ N -2920 -130 -2940 -130 {}
 N -2940 -130 -2940 -190 {}
 N -2940 -190 -2880 -190 {}
 N -2880 -190 -2880 -160 {}
-T {stacked diode, ib sits at two
-Vgs for the bias cascodes} -3000 -270 0 0 0.2 0.2 {}
+T {stacked diode at five times XMB's
+density, which leaves XMBP 60 mV
+above its Vdsat at ff_hot} -3000 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2900 -10 0 0 {name=MB
 w=2u
 l=8u
@@ -75,23 +76,24 @@ N -2700 0 -2620 0 {}
 N -2620 0 -2560 0 {}
 C {devices/lab_pin.sym} -2560 0 0 1 {name=l3 lab=nbf}
 C {sg13g2_pr/cap_cmim.sym} -2700 30 0 0 {name=CN1
-w=57.7u
-l=57.7u
+w=100u
+l=100u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} -2620 30 0 0 {name=CN2
-w=57.7u
-l=57.7u
+w=100u
+l=100u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 N -2700 60 -2700 80 {}
 N -2620 60 -2620 80 {}
-T {500 kOhm and 10 pF filter
-for the standing currents} -2760 120 0 0 0.2 0.2 {}
+T {500 kOhm and 30 pF, the
+corner at 11 kHz keeps the
+bias noise below the shaper} -2760 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2460 -620 0 0 {name=MPD
 w=2u
 l=4u
@@ -183,17 +185,18 @@ N -2200 -500 -2200 -700 {}
 N -2120 -440 -2120 -380 {}
 N -2120 -500 -2120 -700 {}
 C {sg13g2_pr/rppd.sym} -1900 -640 0 0 {name=RPP
-value=340k
+value=590k
 w=0.5u
-l=650u
+l=1128u
 b=0
 m=1
 model=rppd
 body=vss
 spiceprefix=X
 }
-T {340 kOhm, 0.16 V
-across XM3 and XM4} -1880 -760 0 0 0.2 0.2 {}
+T {590 kOhm, 0.27 V across
+XMRP and XMVP, 50 mV to
+spare at ff_hot} -1880 -760 0 0 0.2 0.2 {}
 N -1900 -670 -1900 -700 {}
 N -1900 -610 -1900 -570 {}
 N -1900 -590 -1860 -590 {}
@@ -207,8 +210,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1900 -540 0 1 {name=l12 lab=vdd}
-T {PMOS cascode gate,
-at the cascodes' density} -1880 -420 0 0 0.2 0.2 {}
+T {reference cascode gate} -1880 -420 0 0 0.2 0.2 {}
 N -1940 -540 -1960 -540 {}
 N -1960 -540 -1960 -480 {}
 N -1960 -480 -1900 -480 {}
@@ -228,18 +230,19 @@ T {0.46 uA} -1860 -160 0 0 0.2 0.2 {}
 N -1900 -100 -1900 -70 {}
 N -1900 -70 -1900 80 {}
 C {sg13g2_pr/rppd.sym} -1650 -640 0 0 {name=RPQ
-value=490k
+value=800k
 w=0.5u
-l=940u
+l=1535u
 b=0
 m=1
 model=rppd
 body=vss
 spiceprefix=X
 }
-T {490 kOhm, 0.23 V across
-the copies, which need
-more at their peak} -1630 -780 0 0 0.2 0.2 {}
+T {800 kOhm, 0.37 V across
+XMFB and XMFW, close to
+XMO's Vsd and clear of
+their peak at ff_hot} -1630 -780 0 0 0.2 0.2 {}
 N -1650 -670 -1650 -700 {}
 N -1650 -610 -1650 -570 {}
 N -1650 -590 -1610 -590 {}
@@ -296,7 +299,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1340 -500 0 0 {name=l21 lab=vcq}
+C {devices/lab_pin.sym} -1340 -500 0 0 {name=l21 lab=vcp}
 C {devices/lab_pin.sym} -1300 -500 0 1 {name=l22 lab=vdd}
 T {cascode, keeps the
 reference off vdd} -1230 -490 0 0 0.2 0.2 {}
@@ -390,7 +393,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -840 -500 0 0 {name=l30 lab=vcq}
+C {devices/lab_pin.sym} -840 -500 0 0 {name=l30 lab=vcp}
 C {devices/lab_pin.sym} -800 -500 0 1 {name=l31 lab=vdd}
 T {cascode} -730 -500 0 0 0.2 0.2 {}
 N -800 -470 -800 -390 {}
@@ -635,36 +638,12 @@ N 1480 -650 1480 -700 {}
 N 1160 -620 1300 -620 {}
 N 1300 -620 1440 -620 {}
 N 1300 -620 1300 -440 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=M3C
-w=24u
-l=0.5u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -500 0 0 {name=l52 lab=vcp}
-C {devices/lab_pin.sym} 1120 -500 0 0 {name=l53 lab=vdd}
-T {keeps XM3 and XM4
-at equal Vsd} 900 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 1 {name=M4C
-w=24u
-l=0.5u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -500 0 1 {name=l54 lab=vcp}
-C {devices/lab_pin.sym} 1480 -500 0 1 {name=l55 lab=vdd}
-T {output cascode} 1560 -540 0 0 0.2 0.2 {}
-N 1120 -590 1120 -530 {}
-N 1120 -560 1160 -560 {}
-C {devices/lab_pin.sym} 1160 -560 0 1 {name=l56 lab=p3}
-N 1480 -590 1480 -530 {}
-N 1480 -560 1440 -560 {}
-C {devices/lab_pin.sym} 1440 -560 0 0 {name=l57 lab=p4}
-N 1120 -470 1120 -390 {}
+T {no cascodes: a diode through its
+own cascode cannot give both
+devices 50 mV at ff_hot, and XM4
+sees Vsg(XMO), within 13 mV of
+XM3's own Vsd} 900 -560 0 0 0.2 0.2 {}
+N 1120 -590 1120 -390 {}
 N 1120 -440 1220 -440 {}
 N 1220 -440 1300 -440 {}
 C {devices/lab_pin.sym} 1300 -440 0 1 {name=l58 lab=n1}
@@ -696,7 +675,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1520 -360 0 1 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 1480 -360 0 1 {name=l63 lab=vss}
 T {cascode} 1560 -400 0 0 0.2 0.2 {}
-N 1480 -470 1480 -390 {}
+N 1480 -590 1480 -390 {}
 N 1480 -440 1860 -440 {}
 N 1700 -440 1700 -470 {}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l64 lab=o}
@@ -827,24 +806,12 @@ T {copy node diode, 1.9 uA,
 copy pole near 10 MHz} 1900 -800 0 0 0.2 0.2 {}
 N 2020 -620 2020 -650 {}
 N 2020 -650 2020 -700 {}
-N 2020 -590 2020 -530 {}
-N 2020 -560 2060 -560 {}
-C {devices/lab_pin.sym} 2060 -560 0 1 {name=l75 lab=xo}
+N 2020 -590 2020 -440 {}
 N 1980 -620 1940 -620 {}
 N 1940 -620 1940 -440 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=MOC
-w=8u
-l=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 -500 0 0 {name=l76 lab=vcq}
-C {devices/lab_pin.sym} 2020 -500 0 1 {name=l77 lab=vdd}
-T {holds the diode's Vsd
-equal to the copies'} 1960 -380 0 0 0.2 0.2 {}
-N 2020 -470 2020 -440 {}
+T {plain diode: with a cascode
+the pair had under 100 mV
+between them at ff_hot} 1960 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -620 0 0 {name=MFB
 w=8u
 l=4u

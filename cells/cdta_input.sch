@@ -58,9 +58,9 @@ N -2940 -70 -2880 -70 {}
 N -2880 -10 -2880 20 {}
 N -2880 20 -2880 80 {}
 C {sg13g2_pr/rppd.sym} -2780 -40 0 0 {name=RN
-value=500k
+value=167k
 w=0.5u
-l=973u
+l=325u
 b=0
 m=1
 model=rppd
@@ -91,9 +91,9 @@ spiceprefix=X
 }
 N -2700 60 -2700 80 {}
 N -2620 60 -2620 80 {}
-T {500 kOhm and 30 pF, the
-corner at 11 kHz keeps the
-bias noise below the shaper} -2760 120 0 0 0.2 0.2 {}
+T {167 kOhm and 30 pF, the same
+5 us as before for the start-up,
+with a third of the resistor's noise} -2760 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2460 -620 0 0 {name=MPD
 w=2u
 l=4u
@@ -151,12 +151,12 @@ l=390u
 b=0
 m=1
 model=rppd
-body=vss
+body=vdd
 spiceprefix=X
 }
-T {200 kOhm, short, since its
-capacitance to vss makes pdf
-lag a supply step} -2330 -340 0 0 0.2 0.2 {}
+T {200 kOhm over an n-well on vdd,
+so its capacitance does not
+make pdf lag a supply step} -2330 -340 0 0 0.2 0.2 {}
 N -2440 -460 -2300 -460 {}
 N -2300 -400 -2300 -380 {}
 N -2300 -380 -2200 -380 {}
@@ -191,7 +191,7 @@ l=1128u
 b=0
 m=1
 model=rppd
-body=vss
+body=vdd
 spiceprefix=X
 }
 T {590 kOhm, 0.27 V across
@@ -210,7 +210,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1900 -540 0 1 {name=l12 lab=vdd}
-T {reference cascode gate} -1880 -420 0 0 0.2 0.2 {}
+T {reference cascode gate, both
+resistors' wells on vdd} -1880 -420 0 0 0.2 0.2 {}
 N -1940 -540 -1960 -540 {}
 N -1960 -540 -1960 -480 {}
 N -1960 -480 -1900 -480 {}
@@ -236,7 +237,7 @@ l=1535u
 b=0
 m=1
 model=rppd
-body=vss
+body=vdd
 spiceprefix=X
 }
 T {800 kOhm, 0.37 V across
@@ -334,9 +335,9 @@ T {78 kOhm, leaves
 the tails 0.2 V} -1440 -150 0 0 0.2 0.2 {}
 N -1300 -110 -1300 80 {}
 C {sg13g2_pr/rppd.sym} -1200 -430 0 0 {name=RF
-value=250k
+value=500k
 w=0.5u
-l=487u
+l=973u
 b=0
 m=1
 model=rppd
@@ -344,9 +345,10 @@ body=vss
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1200 -460 0 0 {name=l24 lab=ref}
-T {250 kOhm, with 10 pF a
-64 kHz corner that settles
-30 us after a supply ramp} -1180 -300 0 0 0.2 0.2 {}
+T {500 kOhm, with 10 pF a 32 kHz
+corner: a slower reff spreads the
+charge z takes on a supply step,
+and 1 MOhm upset the start-up} -1180 -300 0 0 0.2 0.2 {}
 N -1300 -460 -1200 -460 {}
 N -1200 -400 -1200 -380 {}
 N -1200 -380 -1120 -380 {}
@@ -492,13 +494,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -360 0 0 {name=MPA
 w=2u
 l=4u
 ng=1
-m=10
+m=9
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 -360 0 0 {name=l39 lab=pdf}
 C {devices/lab_pin.sym} 120 -390 0 1 {name=l40 lab=vdd}
-T {amplifier load, 7.7 uA} 60 -430 0 0 0.2 0.2 {}
+T {amplifier load, 6.9 uA} 60 -430 0 0 0.2 0.2 {}
 N 120 -360 120 -390 {}
 N 120 -330 120 -40 {}
 N -140 -220 120 -220 {}
@@ -555,7 +557,7 @@ N 340 -130 340 -180 {}
 N 340 -180 400 -180 {}
 N 400 -100 400 -10 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 20 0 0 {name=MAR
-w=2u
+w=1.8u
 l=1u
 ng=1
 m=1

@@ -9,7 +9,7 @@ T {Bias from ib, the PMOS references and the PMOS cascode gates} -3000 -840 0 0 
 T {Pair reference and NMOS cascode gate, both referred to vss} -1400 -840 0 0 0.4 0.4 {}
 T {Regulated cascode input} -500 -840 0 0 0.4 0.4 {}
 T {Integrator capacitor, 30 pF} 480 -840 0 0 0.4 0.4 {}
-T {Degenerated pair, cascoded mirror load} 980 -840 0 0 0.4 0.4 {}
+T {Degenerated pair and mirror load} 980 -840 0 0 0.4 0.4 {}
 T {Cascoded copies} 1900 -840 0 0 0.4 0.4 {}
 T {Detector current leaves in through XMC, so z falls. The pair turns that into
 a current at o, and the copies return it into z (fb) and send it on (out).} -500 200 0 0 0.3 0.3 {}
@@ -240,10 +240,9 @@ model=rppd
 body=vdd
 spiceprefix=X
 }
-T {800 kOhm, 0.37 V across
-XMFB and XMFW, close to
-XMO's Vsd and clear of
-their peak at ff_hot} -1630 -780 0 0 0.2 0.2 {}
+T {800 kOhm, which leaves 0.32 to
+0.36 V across XMFB and XMFW,
+clear of their peak at ff_hot} -1630 -780 0 0 0.2 0.2 {}
 N -1650 -670 -1650 -700 {}
 N -1650 -610 -1650 -570 {}
 N -1650 -590 -1610 -590 {}
@@ -643,7 +642,7 @@ N 1300 -620 1300 -440 {}
 T {no cascodes: a diode through its
 own cascode cannot give both
 devices 50 mV at ff_hot, and XM4
-sees Vsg(XMO), within 13 mV of
+sees Vsg(XMO), within 7 mV of
 XM3's own Vsd} 900 -560 0 0 0.2 0.2 {}
 N 1120 -590 1120 -390 {}
 N 1120 -440 1220 -440 {}

@@ -39,8 +39,8 @@ option numdgt=10
 
 * holder's sink for the baseline, by secant steps; each op starts a new plot,
 * so the iteration is carried in shell variables
-set sink_a = 0.8e-6
-set sink_b = 1.3e-6
+set sink_a = 0.25e-6
+set sink_b = 0.45e-6
 alter Ihold dc = $sink_a
 op
 let out = v(out)
@@ -49,15 +49,18 @@ alter Ihold dc = $sink_b
 op
 let out = v(out)
 set out_b = "$&out"
-repeat 2
-  let sink_c = $sink_b + (0.1 - $out_b)*($sink_b - $sink_a)/($out_b - $out_a)
-  set sink_a = $sink_b
-  set out_a = $out_b
-  set sink_b = "$&sink_c"
-  alter Ihold dc = $sink_b
-  op
-  let out = v(out)
-  set out_b = "$&out"
+repeat 4
+  let change = abs($out_b - $out_a)
+  if change > 1e-7
+    let sink_c = $sink_b + (0.1 - $out_b)*($sink_b - $sink_a)/($out_b - $out_a)
+    set sink_a = $sink_b
+    set out_a = $out_b
+    set sink_b = "$&sink_c"
+    alter Ihold dc = $sink_b
+    op
+    let out = v(out)
+    set out_b = "$&out"
+  end
 end
 let sink_ua = $sink_b*1e6
 let out_mv = $out_b*1000

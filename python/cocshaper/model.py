@@ -158,8 +158,18 @@ def fit_output(frequency, transimpedance, impedance):
     r_out = numerator[0]
     c_total = denominator[1] / r_out
 
-    numerator, denominator = rational_fit(frequency, transimpedance / impedance, [0], 1, OUTPUT_BAND)
-    gain_out, tau_mirror = numerator[0], denominator[1]
+    # The mirror has two poles of a few tens of ns, input diode and p, so a free one-pole
+    # fit across the band overstates its gain. Its gain is read at the band's low end,
+    # where neither pole acts, and only the pole is fitted.
+    ratio = transimpedance / impedance
+    band = (frequency >= OUTPUT_BAND[0]) & (frequency <= OUTPUT_BAND[1])
+    if band.sum() < 3:
+        raise ModelError("fewer than three points of the mirror's transfer in the band")
+    gain_out = abs(ratio[band][0])
+    taus = np.geomspace(1e-10, 1e-6, 4001)
+    s = 2j * math.pi * frequency[band]
+    errors = [np.sum(np.abs(ratio[band] - gain_out / (1 + s * tau)) ** 2) for tau in taus]
+    tau_mirror = taus[int(np.argmin(errors))]
 
     values = {"f_holder": f_holder, "r_out": r_out, "c_out": c_total - ADC_F,
               "gain_out": gain_out, "tau_mirror": tau_mirror}

@@ -325,6 +325,98 @@ logic and the documents.
      - Fix, or reason for none
      - Covered by
      - Status
+   * - G1
+     - supply_step at 1.22 % at ss_cold. With each block stepped alone the shares at ``out``
+       add up: cdta_third 3.8 mV (vcr follows 16.8 of 20 mV through the uncascoded XMCP, pd
+       jumps 0.8 mV), cdta_input 2.1 mV at 1.4 us, bias_dac 1.4 mV still 1.1 mV 8 us later,
+       output_stage 1.0 mV on the edge at p; cdta_third's n1 about 140 fF short of o's
+       ground capacitance.
+     - serious
+     - @G1FIX@
+     - ``supply`` (supply_step), ``make supply-split`` (each block's share)
+     - @G1STATUS@
+   * - G2
+     - The output mirror's diode XMPO stood at 0.42 V while its copy XMPK swung 0.36 to
+       0.19 V (L = 1 um), the main term of the 0.74 % INL; cdta_third's XMFWC 4 mV into
+       triode at the ss_cold peak.
+     - serious
+     - XMPO and XMPK at L = 2 um, the copy's cascode XMPKC wide (four 10 um fingers) so k
+       moves little, and the input diode at 1.3 uA with a wider XMI, which puts i3 20 mV
+       lower at ss_cold and swings it less.
+     - ``linearity`` (inl, inl_stretch), ``headroom``
+     - @G2STATUS@
+   * - G3
+     - In bias_dac the cascodes of bit 4 and of the fixed part sat 60 to 100 mV below their
+       Vdsat, the summing cascode XMSC had 6 mV at ss_cold and XMFN 17 mV under two stacked
+       PMOS diodes.
+     - serious
+     - @G3FIX@
+     - ``headroom`` (saturation_margin), ``make headroom``
+     - @G3STATUS@
+   * - G4
+     - trim_span_fast at -16.8 %: the output stage's input diode idled at 0.40 uA, and with
+       the load pole its equivalent pole was about 90 ns, fixed against the code.
+     - serious
+     - The input diode is raised to 1.3 uA (H1) and the on-chip load capacitor is gone, so
+       the stage's pole is under 50 ns. The span moved only to -17.2 %: the rest of the
+       fixed delay is in the integrators' copy poles and degeneration. N0 = 2 was tried and
+       gave -17.8 % (design notes).
+     - ``output`` (own row output_pole_schematic), ``trim`` (trim_span_fast)
+     - @G4STATUS@
+   * - G5
+     - Devices meant to be saturated with under 50 mV: cdta_input's XM3/XM4, copies and XMC
+       at the ff_hot peak, XMDC at ff_hot, the holder's stacked-diode mirrors at ff_hot.
+     - serious
+     - A ``headroom`` bench prints the smallest Vds - Vdsat over every listed device over
+       idle and the 500 fC pulse, with the own row saturation_margin (50 mV). Repairs in
+       cdta_input, the holder, bias_dac, the output stage and both drawn integrators (RB).
+     - ``headroom`` (saturation_margin), ``make headroom``
+     - @G5STATUS@
+   * - G6
+     - Output noise 1.71 mV at tt, cdta_input 54 % of it, the nbf chain 20 %, all rppd 24 %.
+     - moderate
+     - The nbf filter is 167 kOhm on 30 pF (same time constant, a third of XRN's noise). The
+       raised output diode and the removed load capacitor add noise back (design notes).
+     - ``noise`` (dynamic_range)
+     - @G6STATUS@
+   * - G7
+     - cdta_third's degeneration resistor RS sits 620 um from its pair, with about 136 Ohm of
+       Metal3 a side that the capacitance-only extraction does not see.
+     - serious
+     - Left for the redraw of every block, with RS at the pair's centre.
+     - integrator_tau and the span rows on the redrawn block
+     - open, layout
+   * - G8
+     - cdta_second's pair is common-centroid on one axis only, without dummies, and its tails
+       sit 100 um away.
+     - moderate
+     - Left for the redraw: pair as in cdta_third, tails centroided.
+     - LVS, baseline rows under 30 samples
+     - open, layout
+   * - G9
+     - Single-finger mirror loads near the well edge, R3/R4 centroids 6 to 13 um apart, and
+       cdta_third's tails that cannot be centroided.
+     - moderate
+     - Left for the redraw: interleaved M3/M4 and R3/R4 with dummies, four tail units a side.
+     - LVS, baseline rows under 30 samples
+     - open, layout
+   * - G10
+     - cdta_third is 922 x 182 um with one row of 24 capacitor units, and the ports of both
+       blocks are labels inside the routing channel.
+     - moderate
+     - Left for the redraw: z folded into an array, ports on the boundary in signal order.
+     - area, the channel's layout plan
+     - open, layout
+   * - H1
+     - The holder holds ``out`` at 100 mV, so the output diode stands at 0.40 uA whatever
+       bias is added at i3.
+     - serious
+     - A vss-referred sink MS takes 7.8 uA at k, under the copy's cascode; the holder answers
+       by sinking less at i3, so the diode stands at 1.3 uA. The sink is at k rather than at
+       ``out`` because ``out`` rests at 100 mV, where no vss-referred sink keeps 50 mV of
+       margin.
+     - ``output`` (diode_ua, pole_ns at codes 16, 0 and 31)
+     - @H1STATUS@
    * - G11
      - The trim procedure printed the measured time of its chosen code without judging it. A
        curve that needs a code past 31 gave code 31 at 1.914 us with exit status 0, and a

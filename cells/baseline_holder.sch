@@ -37,8 +37,9 @@ by 50 mV/us} -940 -300 0 0 0.2 0.2 {}
 T {XMF1, XMF2 4u/2u
 small, to keep the load
 on out light} -900 -100 0 0 0.2 0.2 {}
-T {XMFD, XMFC 4u/16u
-long for a low Vds error} -1060 260 0 0 0.2 0.2 {}
+T {XMFD, XMFC 16u/16u
+long for a low Vds error, wide
+for room under hold at ff_hot} -1060 260 0 0 0.2 0.2 {}
 T {XMFS1, XMFS2 0.5u/0.13u
 short for a high threshold,
 stacked so the open switch
@@ -46,9 +47,10 @@ leaks little into hold at 85 C} -690 260 0 0 0.2 0.2 {}
 T {XMT 0.5u/60u
 9 nA, sets the
 1 kHz crossing} -100 -380 0 0 0.2 0.2 {}
-T {XM1, XM2 1u/8u
+T {XM1, XM2 1u/40u
 long and narrow, so the tail
-sits above the stacked diodes} -300 -130 0 0 0.2 0.2 {}
+sits above the stacked diodes
+at ss_cold} -300 -130 0 0 0.2 0.2 {}
 T {XMD* 1u/20u
 cascode mirrors, keep the
 nA diodes' Vds matched} -240 260 0 0 0.2 0.2 {}
@@ -58,9 +60,10 @@ T {XCBL1, XCBL2 115u/115u
 T {XMC 8u/2u
 degenerated, as quiet as a
 fixed sink of the same current} 830 -170 0 0 0.2 0.2 {}
-T {XRC 1u/285u
-75 kOhm, 0.19 V at the
-2.5 uA top of the range} 810 90 0 0 0.2 0.2 {}
+T {XRC 1u/250u
+66 kOhm, 0.17 V at the
+2.5 uA top of the range,
+leaves XMC 50 mV at ff_hot} 810 90 0 0 0.2 0.2 {}
 N -2000 -420 -1900 -420 {lab=vdd}
 N -1900 -420 -1860 -420 {lab=vdd}
 N -1860 -420 -1700 -420 {lab=vdd}
@@ -433,7 +436,7 @@ C {devices/lab_pin.sym} -960 -140 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1160 -140 0 0 {name=l16 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -840 -140 0 1 {name=l17 sig_type=std_logic lab=vbl}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 60 0 1 {name=MFD
-w=4u
+w=16u
 l=16u
 ng=1
 m=1
@@ -441,7 +444,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -940 60 0 0 {name=MFC
-w=4u
+w=16u
 l=16u
 ng=1
 m=1
@@ -484,7 +487,7 @@ C {devices/lab_pin.sym} -240 -340 0 0 {name=l26 sig_type=std_logic lab=ibl}
 C {devices/lab_pin.sym} -160 -250 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 -200 0 0 {name=M1
 w=1u
-l=8u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -492,7 +495,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -200 0 1 {name=M2
 w=1u
-l=8u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -629,7 +632,7 @@ C {devices/lab_pin.sym} 830 -100 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 830 -50 0 1 {name=l50 sig_type=std_logic lab=sc}
 C {sg13g2_pr/rppd.sym} 790 0 0 0 {name=RC
 w=1u
-l=285u
+l=250u
 b=0
 m=1
 model=rppd

@@ -69,7 +69,7 @@ C {devices/opin.sym} 1940 40 0 0 {name=p10 lab=ib1}
 C {devices/opin.sym} 2100 40 0 0 {name=p11 lab=ib2}
 C {devices/opin.sym} 2260 40 0 0 {name=p12 lab=ib3}
 C {devices/opin.sym} 2420 40 0 0 {name=p13 lab=ibo}
-C {devices/opin.sym} 1940 320 0 0 {name=p16 lab=ibl}
+C {devices/opin.sym} 1940 400 0 0 {name=p16 lab=ibl}
 C {devices/iopin.sym} -100 -200 0 1 {name=p14 lab=vdd}
 C {devices/iopin.sym} -100 560 0 1 {name=p15 lab=vss}
 N -100 -200 3100 -200 {lab=vdd}
@@ -469,8 +469,8 @@ C {devices/lab_wire.sym} 2580 260 3 0 {name=l57 sig_type=std_logic lab=nc}
 C {devices/lab_wire.sym} 2780 -80 3 0 {name=l58 sig_type=std_logic lab=ps}
 T {unit cascodes, one a bit, so every
 unit sees the same Vds at any code} 1530 250 0 0 0.25 0.25 {}
-T {baseline holder, 0.52 uA,
-w for the cascoded Vds} 1960 570 0 0 0.25 0.25 {}
+T {baseline holder,
+about 0.5 uA} 1960 570 0 0 0.25 0.25 {}
 N 100 390 1460 390 {lab=vcas}
 C {devices/lab_pin.sym} 100 390 0 0 {name=l59 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 330 0 0 {name=MDFC w=2u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -503,10 +503,9 @@ N 1460 330 1460 390 {lab=vcas}
 N 1500 330 1520 330 {lab=vss}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1500 400 3 0 {name=l71 sig_type=std_logic lab=u4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=MFL w=2.3u l=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=MFL w=2u l=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 1900 420 1900 480 {lab=iref}
-N 1940 320 1940 350 {lab=ibl}
-N 1940 410 1940 450 {lab=flx}
+N 1940 400 1940 450 {lab=ibl}
 N 1940 510 1940 560 {lab=vss}
 N 1940 480 1960 480 {lab=vss}
 N 1960 480 1960 560 {lab=vss}
@@ -675,11 +674,6 @@ model=rppd
 body=vss
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 380 0 0 {name=MFLC w=2u l=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-N 1940 380 1960 380 {lab=vss}
-C {devices/lab_pin.sym} 1960 380 0 1 {name=l85 sig_type=std_logic lab=vss}
-N 1880 380 1900 380 {lab=vcas}
-C {devices/lab_pin.sym} 1880 380 0 0 {name=l86 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -140 0 0 {name=MSI w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3080 -170 3080 -200 {lab=vdd}
 N 3080 -140 3100 -140 {lab=vdd}

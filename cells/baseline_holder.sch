@@ -37,9 +37,8 @@ by 50 mV/us} -940 -300 0 0 0.2 0.2 {}
 T {XMF1, XMF2 4u/2u
 small, to keep the load
 on out light} -900 -100 0 0 0.2 0.2 {}
-T {XMFD, XMFC 16u/16u
-long for a low Vds error, wide
-for room under hold at ff_hot} -1060 260 0 0 0.2 0.2 {}
+T {XMFD, XMFC 4u/16u
+long for a low Vds error} -1060 260 0 0 0.2 0.2 {}
 T {XMFS1, XMFS2 0.5u/0.13u
 short for a high threshold,
 stacked so the open switch
@@ -436,7 +435,7 @@ C {devices/lab_pin.sym} -960 -140 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1160 -140 0 0 {name=l16 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -840 -140 0 1 {name=l17 sig_type=std_logic lab=vbl}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 60 0 1 {name=MFD
-w=16u
+w=4u
 l=16u
 ng=1
 m=1
@@ -444,7 +443,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -940 60 0 0 {name=MFC
-w=16u
+w=4u
 l=16u
 ng=1
 m=1

@@ -526,8 +526,9 @@ N 2660 40 2680 40 {lab=vdd}
 C {devices/lab_pin.sym} 2680 40 0 1 {name=l76 sig_type=std_logic lab=vdd}
 N 2620 40 2620 0 {lab=st}
 C {devices/lab_pin.sym} 2620 0 3 0 {name=l77 sig_type=std_logic lab=st}
-T {start-up, off once
-the master runs} 2690 60 0 0 0.25 0.25 {}
+T {start-up,
+off once the
+master runs} 2685 -5 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 230 -90 1 0 {name=RS1
 w=1u
 l=200u

@@ -34,7 +34,8 @@ NOT_SATURATED = {
         **{f"xsn{bit}": "code switch to vdd" for bit in range(5)},
         # bit inverters, logic levels
         **{f"x{kind}{bit}": "bit inverter" for kind in ("ip", "in", "bp", "bn") for bit in range(5)},
-        "xmsu": "start-up leaker, a long PMOS in triode by design",
+        "xmsu": "start-up injector, off once the master runs",
+        "xmsi": "start-up sense copy, pulls its gate node to vdd in triode by design",
     },
     "baseline_holder": {
         "xminp": "timer inverter", "xminn": "timer inverter",

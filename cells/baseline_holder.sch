@@ -56,9 +56,10 @@ nA diodes' Vds matched} -240 260 0 0 0.2 0.2 {}
 T {XMPE, XMPEC 4u/8u} -340 -300 0 0 0.2 0.2 {}
 T {XCBL1, XCBL2 115u/115u
 40 pF} 330 60 0 0 0.2 0.2 {}
-T {XMC 8u/2u
-degenerated, as quiet as a
-fixed sink of the same current} 830 -170 0 0 0.2 0.2 {}
+T {XMC 2u/8u
+degenerated; long and narrow so
+its leakage at ff_hot stays under
+the 0.1 uA it must reach there} 830 -170 0 0 0.2 0.2 {}
 T {XRC 1u/250u
 66 kOhm, 0.17 V at the
 2.5 uA top of the range,
@@ -620,8 +621,8 @@ value=10f
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 770 -100 0 0 {name=MC
-w=8u
-l=2u
+w=2u
+l=8u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -21,20 +21,21 @@ cascode bias current} -330 160 0 0 0.25 0.25 {}
 T {MPP 1.3u/8u
 wide enough that MCP keeps
 its Vds at ss_cold} -620 -300 0 0 0.25 0.25 {}
-T {MIC 20u/1u, two fingers
+T {MIC 14u/1u, two fingers
 stacked diode in weak
-inversion, lifts in just
-enough for the holder's
-degenerated sink} -200 -10 0 0 0.25 0.25 {}
+inversion; its width sets in
+between MN's room at ff_hot
+and the third stage's copy
+cascode at the ss_cold peak} -200 -10 0 0 0.25 0.25 {}
 T {MI 5u/2u
 input diode: in low enough at
 the ss_cold peak for the third
 stage's copy cascode, n high
 enough at ff_hot for MN} -200 120 0 0 0.25 0.25 {}
-T {MNC 32u/1u x3, four fingers
-at 0.6 of MIC's density, so n
-stands a little above x and MN
-keeps 50 mV at ff_hot} 420 -10 0 0 0.25 0.25 {}
+T {MNC 16u/1u x3, two fingers
+small, because its drain
+junction on p is what makes
+p lag a supply edge} 420 -10 0 0 0.25 0.25 {}
 T {MN 5u/2u x3
 gain 3} 420 120 0 0 0.25 0.25 {}
 T {MPO 7.6u/2u x2
@@ -196,7 +197,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 -100 0 1 {name=l1 sig_type=std_logic lab=vcp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=MIC
-w=20u
+w=14u
 l=1u
 ng=2
 m=1
@@ -212,9 +213,9 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC
-w=32u
+w=16u
 l=1u
-ng=4
+ng=2
 m=3
 model=sg13_lv_nmos
 spiceprefix=X

@@ -26,8 +26,9 @@ T {pcs current, 1 uA} 2700 570 0 0 0.25 0.25 {}
 T {I_trim diode, 4x the W/L
 of a copy unit, for room
 under sum at code 31} 60 -280 0 0 0.25 0.25 {}
-T {it1, three 3.2/2
-units, input faster} 330 -260 0 0 0.25 0.25 {}
+T {it1, one and a half 3.2/2
+units into one half tail of
+the input stage} 330 -260 0 0 0.25 0.25 {}
 T {it2, one
 unit tail} 490 -260 0 0 0.25 0.25 {}
 T {it3, three
@@ -210,13 +211,13 @@ N 340 -90 820 -90 {lab=sumf}
 N 180 -30 240 -30 {lab=sum}
 C {devices/capa.sym} 240 0 0 0 {name=CW1 value=20f m=1}
 C {devices/lab_pin.sym} 240 30 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -140 0 0 {name=MO1 w=3.2u l=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -140 0 0 {name=MO1 w=3.2u l=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 N 380 -170 380 -200 {lab=vdd}
 N 380 -140 400 -140 {lab=vdd}
 N 400 -140 400 -200 {lab=vdd}
 N 340 -140 340 -90 {lab=sumf}
 N 380 -110 380 -70 {lab=q1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=MO1C w=4u l=1u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=MO1C w=4u l=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 N 380 -40 400 -40 {lab=vdd}
 C {devices/lab_pin.sym} 400 -40 0 1 {name=l25 sig_type=std_logic lab=vdd}
 N 340 -40 340 10 {lab=pcs}

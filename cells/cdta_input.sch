@@ -756,12 +756,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 -10 0 0 {name=MTD
 w=48u
 l=4u
 ng=6
-m=2
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {it1 is three
-unit tails} 840 110 0 0 0.2 0.2 {}
+T {it1 is one half tail,
+so the DAC copies half
+the stage's tail current} 840 110 0 0 0.2 0.2 {}
 N 980 -10 980 20 {}
 N 980 20 980 80 {}
 N 940 -10 920 -10 {}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {output_stage: mirror with current gain 9.5 into the rppd load} -760 -540 0 0 0.6 0.6 {}
 T {The holder holds out at 100 mV, so RL carries 3.7 uA whatever the input stands at.
-MS takes 7.8 uA out at k, which the holder answers by sinking less at in:
-the input diode stands at about 1.3 uA instead of 0.4 uA, and the input
+MS takes 5.9 uA out at k, which the holder answers by sinking less at in:
+the input diode stands at about 1.1 uA instead of 0.4 uA, and the input
 and p poles shrink. MS is at k, not at out, because out rests
 at 100 mV and no vss-referred sink saturates there.} -760 -480 0 0 0.3 0.3 {}
 T {PMOS cascode bias} -660 -40 0 0 0.4 0.4 {}
@@ -52,10 +52,12 @@ T {RL 1u/103u
 27 kOhm, 400 mV at 500 fC;
 with the ADC's 1 pF alone
 the load pole is 29 ns} 680 120 0 0 0.25 0.25 {}
-T {MS 2u/8u x12
-7.8 uA from MB's 0.65 uA:
+T {MS 2u/8u x9
+5.9 uA from MB's 0.65 uA:
 the input diode stands at
-1.3 uA, pole 46 ns} 1200 40 0 0 0.25 0.25 {}
+1.1 uA; more units hardly
+speed the stage and take
+the holder's range at ff_hot} 1200 40 0 0 0.25 0.25 {}
 T {RF 0.5u/973u, CF 57.7u/57.7u
 506 kOhm and 5 pF, 63 kHz: keeps
 the bias chain's noise, copied x9,
@@ -275,7 +277,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=MS
 w=2u
 l=8u
 ng=1
-m=12
+m=9
 model=sg13_lv_nmos
 spiceprefix=X
 }

@@ -24,9 +24,9 @@ IDLE_WINDOW = (3e-6, 5e-6)
 PULSE_WINDOW = (5e-6, 12e-6)
 TIMEOUT_S = 1800
 
-# Devices not meant to be saturated, by cell and name. Diode-connected devices (gate on drain,
-# or on source where a drawn device has the two swapped) and dummies (drain on source) are
-# left out by their nets in every cell, drawn ones too.
+# Devices not meant to be saturated, by cell and name. Dummies and MOS capacitors (drain on
+# source) and diode-connected devices (gate on drain, or on source where a drawn device has
+# the two swapped) are left out by their nets in every cell, drawn ones too.
 NOT_SATURATED = {
     "bias_dac": {
         # code switches, in triode when on and without current when off
@@ -118,11 +118,11 @@ def listed_devices(cells, top=TOP, prefix=TOP_INSTANCE):
                 reason = NOT_SATURATED.get(cell, {}).get(name)
                 if reason:
                     named.add((cell, name))
+                elif drain == source:
+                    reason = "dummy or capacitor"
                 # a drawn device may have drain and source swapped
                 elif gate in (drain, source):
                     reason = "diode"
-                elif drain == source:
-                    reason = "dummy"
                 entry = (f"@n.{path}.{name}.{DEVICES[model]}[vsat]", cell, name, nodes[:4])
                 (left_out if reason else listed).append(entry + (reason,) if reason else entry)
             elif model in cells:

@@ -138,9 +138,12 @@ Other make targets: `netlists`, `layout`, `extracted` (the drawn blocks' extract
 which the benches run outside sign-off use), `rules` (LU.b and the wide-metal spacing on the
 drawn blocks), `crossings` (the shortest benches at the range crossings), `compression` (each
 stage's gain compression at its 500 fC peak), `linear-range` (the transconductors' 2 % linear
-range against each stage's peak), `supply-split` (idle current by block), `offset-sensitivity`
-(each transistor's share of the channel's offset), `logic` (the register's testbenches),
-`flow` (the register through the stock OpenROAD flow) and `flow-plot`, `model-records` (INL
-over 50 charges, the peaking time at every code and corner, and pulse trains, on the model),
-`plots` (the datasheet's transistor figures), `area` (every block's area) and `test` (the
-Python tests alone).
+range against each stage's peak), `supply-split` (idle current by block, and each block's
+share of a 20 mV supply step at `out` with its own supply pin stepped alone, at three corners),
+`headroom` (Vds - Vdsat of every device meant to be saturated, idle and over the 500 fC pulse,
+at ss_cold and ff_hot), `offset-sensitivity` (each transistor's share of the channel's
+offset), `logic` (the register's testbenches), `flow` (the register through the stock
+OpenROAD flow) and `flow-plot`, `model-records` (INL over 50 charges, the peaking time at
+every code and corner, and pulse trains, on the model), `model-inl` (the model's INL beside the
+transistors' on the nine linearity charges at three corners), `plots` (the datasheet's
+transistor figures), `area` (every block's area) and `test` (the Python tests alone).

@@ -37,7 +37,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took 21 min 56 s on 8 cores. Every channel bench simulates the two drawn integrators,
+took 18 min 35 s on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
 are also judged alone in their own configurations. The Verilog-A model is judged against the
@@ -45,50 +45,53 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| shape_peak_tt, 100 fC peak | 72 to 88 mV | 81.9 mV | tt | extracted | met |
-| shape_peaking_tt, 100 fC peaking time | 0.95 to 1.05 us | 1.012 us | tt | extracted | met |
-| shape_peak | 60 to 100 mV | 86.9 mV | ss_cold (73.7 at ff_hot) | extracted | met |
-| shape_peaking | 0.80 to 1.25 us | 0.997 us | ss_cold (1.052 at ff_hot) | extracted | met |
-| shape_peaking_mismatch | 0.90 to 1.10 us | 1.024 us | tt, 30 samples | extracted | met |
-| trim_peaking, after trim at 27 C | 0.97 to 1.03 us | 1.012 us | tt (0.998 to 1.012) | extracted | met |
-| peaking_drift, -20 to 85 C | within 20 % | +15.1 % | tt at 85 C | extracted | met |
-| inl, 5 to 500 fC | at most 1 % | 0.74 % | ff_hot | extracted | met |
-| dynamic_range | at least 46 dB | 47.44 dB | tt | extracted | met |
-| baseline_offset, sigma | at most 3.333 % | 0.67 % | tt, 30 samples | extracted | met |
-| supply_power at 1.2 V | at most 150 uW | 122.5 uW | tt | extracted | met |
-| input_loop_margin, idle and 20 uA | at least 45 deg | 49.8 deg | ss_cold at 20 uA | extracted | met |
-| integrator_loop_margin | at least 45 deg | 71.8 deg | ff_hot | extracted | met |
-| baseline_loop_margin | at least 45 deg | 88.9 deg | ff_hot | extracted | met |
-| startup_peak, after a supply ramp | 60 to 100 mV | 87.5 mV | ss_cold | extracted | met |
-| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.367 us | tt (to 0.372) | extracted | met |
-| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.355 us | tt (to 0.359) | extracted | met |
-| model_agreement, model peak against the channel | within 3 % | -1.76 % | ff_hot (+1.44 ss_cold, +0.28 tt) | model | met |
+| shape_peak_tt, 100 fC peak | 72 to 88 mV | 85.3 mV | tt | extracted | met |
+| shape_peaking_tt, 100 fC peaking time | 0.95 to 1.05 us | 0.981 us | tt | extracted | met |
+| shape_peak | 60 to 100 mV | 89.2 mV | ss_cold (79.0 at ff_hot) | extracted | met |
+| shape_peaking | 0.80 to 1.25 us | 0.974 us | ss_cold (1.007 at ff_hot) | extracted | met |
+| shape_peaking_mismatch | 0.90 to 1.10 us | 0.965 us | tt, 30 samples | extracted | met |
+| trim_peaking, after trim at 27 C | 0.97 to 1.03 us | 1.001 us | tt (1.0007 to 1.0012) | extracted | met |
+| peaking_drift, -20 to 85 C | within 20 % | +13.5 % | ss_cold at 85 C | extracted | met |
+| inl, 5 to 500 fC | at most 1 % | 0.48 % | ss_cold | extracted | met |
+| dynamic_range | at least 46 dB | 47.30 dB | tt | extracted | met |
+| baseline_offset, sigma | at most 3.333 % | 0.50 % | tt, 30 samples | extracted | met |
+| supply_power at 1.2 V | at most 150 uW | 123.5 uW | tt | extracted | met |
+| input_loop_margin, idle and 20 uA | at least 45 deg | 49.9 deg | ss_cold at 20 uA | extracted | met |
+| integrator_loop_margin | at least 45 deg | 72.0 deg | ff_hot | extracted | met |
+| baseline_loop_margin | at least 45 deg | 89.1 deg | ff_hot | extracted | met |
+| startup_peak, after a supply ramp | 60 to 100 mV | 89.1 mV | ss_cold | extracted | met |
+| integrator_tau, cdta_second | 0.30 to 0.62 us | 0.364 us | ff_hot (to 0.375) | extracted | met |
+| integrator_tau, cdta_third | 0.30 to 0.62 us | 0.354 us | ff_hot (to 0.364) | extracted | met |
+| model_agreement, model peak against the channel | within 3 % | +1.43 % | ss_cold (+1.07 tt, -0.82 ff_hot) | model | met |
 | logic_bench, register testbench failures | 0 | 0 | 4,000 random transactions | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| flow_setup, setup slack at a 20 ns sclk | at least 0 | 7.20 ns | slow cells, 5 % derate | routed | met |
+| flow_setup, setup slack at a 20 ns sclk | at least 0 | 7.19 ns | slow cells, 5 % derate | routed | met |
 | flow_hold, hold slack | at least 0 | 0.18 ns | fast cells, 5 % derate | routed | met |
 | flow_route, routing violations | 0 | 0 | detailed route | routed | met |
-| baseline_level (own), mean and 3 sigma | within 10 % | 2.13 % | tt, 30 samples | extracted | met |
-| baseline_level_corners (own) | within 3.333 % | -1.21 % | ff_hot | extracted | met |
-| startup_baseline (own) | within 1 % | +0.27 % | ss_cold | extracted | met |
-| supply_step (own), 20 mV at idle | at most 1 % | 1.22 % | ss_cold (1.02 at tt) | extracted | pending |
+| flow_drc (own), kit's KLayout DRC on the routed GDS | 0 | 0 | main rule set | routed | met |
+| baseline_level (own), mean and 3 sigma | within 10 % | 1.65 % | tt, 30 samples | extracted | met |
+| baseline_level_corners (own) | within 3.333 % | -1.15 % | ff_hot | extracted | met |
+| startup_baseline (own) | within 1 % | -0.39 % | ss_cold | extracted | met |
+| supply_step (own), 20 mV at idle | at most 1 % | 1.43 % | ss_cold (1.25 tt, 1.11 ff_hot) | extracted | pending |
+| saturation_margin (own), Vds - Vdsat | at least 50 mV | -90 mV | ff_hot (15 ss_cold, -7 tt) | extracted | pending |
+| output_pole_schematic (own), output stage's pole | at most 50 ns | 46.8 ns | ss_cold (46.2 tt, 46.6 ff_hot) | extracted | met |
 | input_regulation (own), loop gain at 20 uA | 1 | 1 | every corner | extracted | met |
-| second_tau_span_fast (own), C/G at code 31 | at most -25 % | -25.6 % | tt | extracted | met |
-| third_tau_span_fast (own), C/G at code 31 | at most -25 % | -26.4 % | tt | extracted | met |
-| second and third tau span at code 0 (own) | at least 25 % | +226 % | tt | extracted | met |
-| trim_span_fast (own), peaking time at code 31 | at most -25 % | -16.8 % | tt | extracted | pending |
-| trim_span_slow (own), peaking time at code 0 | at least 25 % | +140 % | tt | extracted | met |
+| second_tau_span_fast (own), C/G at code 31 | at most -25 % | -25.3 % | tt | extracted | met |
+| third_tau_span_fast (own), C/G at code 31 | at most -25 % | -25.9 % | tt | extracted | met |
+| second and third tau span at code 0 (own) | at least 25 % | +221 % | tt | extracted | met |
+| trim_span_fast (own), peaking time at code 31 | at most -25 % | -17.3 % | tt | extracted | pending |
+| trim_span_slow (own), peaking time at code 0 | at least 25 % | +142 % | tt | extracted | met |
 
-The channel's configuration ended with `SIGNOFF OPEN` (30 of 32 rows met, the two failures on
-the pending list: the supply step with the blocks extracted and the peaking-time span at code
+The channel's configuration ended with `SIGNOFF OPEN` (32 of 35 rows met, the three failures
+on the pending list: the supply step, the saturation margin and the peaking-time span at code
 31), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
 integrator_tau met at the three corners. The four planted faults were caught: the holder's
 swapped gate labels by shape_peak, the output copy's device count typed short by
-shape_peak_tt (55.1 mV), the register's load edge that also shifts by logic_bench (8,944
+shape_peak_tt (57.0 mV), the register's load edge that also shifts by logic_bench (8,944
 failures), and a typo in the third CDTA's common-centroid order by LVS. The project's own LU.b
-and wide-metal spacing check passed on both layouts, and 314 tests passed.
-Stretch rows, which gate nothing: INL 0.74 % against 0.5 %, dynamic range 47.44 dB against
-52 dB.
+and wide-metal spacing check passed on both layouts, and 371 tests passed.
+Stretch rows, which gate nothing: INL 0.48 % against 0.5 % (met), dynamic range 47.30 dB
+against 52 dB (missed).
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their
 figures and reasons. `doc/datasheet.rst` has the full table, `doc/design_notes.rst` the

@@ -332,9 +332,13 @@ logic and the documents.
        output_stage 1.0 mV on the edge at p; cdta_third's n1 about 140 fF short of o's
        ground capacitance.
      - serious
-     - @G1FIX@
+     - A per-block split (``make supply-split``). The DAC's fixed copies are cascoded and its
+       tail gates filtered; the input stage's reference and filter resistors moved; CB sized
+       from the extracted n1 and o (290 fF in cdta_third, 65 fF in cdta_second). A cascode on
+       vcr's sink did not fit at ss_cold and did not move the share (design notes).
      - ``supply`` (supply_step), ``make supply-split`` (each block's share)
-     - @G1STATUS@
+     - open: 1.43 % at ss_cold; shares at ss_cold from 0.11 % (holder) to 0.95 %
+       (cdta_third), see the design notes
    * - G2
      - The output mirror's diode XMPO stood at 0.42 V while its copy XMPK swung 0.36 to
        0.19 V (L = 1 um), the main term of the 0.74 % INL; cdta_third's XMFWC 4 mV into
@@ -344,15 +348,19 @@ logic and the documents.
        moves little, and the input diode at 1.3 uA with a wider XMI, which puts i3 20 mV
        lower at ss_cold and swings it less.
      - ``linearity`` (inl, inl_stretch), ``headroom``
-     - @G2STATUS@
+     - met: INL 0.44 to 0.48 %, the stretch row met at every corner; XMFWC 54 mV at
+       the ss_cold peak
    * - G3
      - In bias_dac the cascodes of bit 4 and of the fixed part sat 60 to 100 mV below their
        Vdsat, the summing cascode XMSC had 6 mV at ss_cold and XMFN 17 mV under two stacked
        PMOS diodes.
      - serious
-     - @G3FIX@
+     - The summing cascode is gone (each unit keeps its own), vcas from a diode and a
+       resistor, pcs from one diode and a resistor, the fixed copies cascoded, a start-up
+       that turns off.
      - ``headroom`` (saturation_margin), ``make headroom``
-     - @G3STATUS@
+     - fixed: every DAC device at least 65 mV at both corners (scratch decks, codes 8
+       to 24)
    * - G4
      - trim_span_fast at -16.8 %: the output stage's input diode idled at 0.40 uA, and with
        the load pole its equivalent pole was about 90 ns, fixed against the code.
@@ -362,7 +370,7 @@ logic and the documents.
        fixed delay is in the integrators' copy poles and degeneration. N0 = 2 was tried and
        gave -17.8 % (design notes).
      - ``output`` (own row output_pole_schematic), ``trim`` (trim_span_fast)
-     - @G4STATUS@
+     - output_pole_schematic met, 46.2 to 46.8 ns; trim_span_fast open at -17.3 %
    * - G5
      - Devices meant to be saturated with under 50 mV: cdta_input's XM3/XM4, copies and XMC
        at the ff_hot peak, XMDC at ff_hot, the holder's stacked-diode mirrors at ff_hot.
@@ -371,14 +379,15 @@ logic and the documents.
        idle and the 500 fC pulse, with the own row saturation_margin (50 mV). Repairs in
        cdta_input, the holder, bias_dac, the output stage and both drawn integrators (RB).
      - ``headroom`` (saturation_margin), ``make headroom``
-     - @G5STATUS@
+     - open: -90 mV at ff_hot (the holder's nA mirror copies), 15 mV at ss_cold;
+       every device the review named is repaired except XMC at the ff_hot peak (-19 mV)
    * - G6
      - Output noise 1.71 mV at tt, cdta_input 54 % of it, the nbf chain 20 %, all rppd 24 %.
      - moderate
      - The nbf filter is 167 kOhm on 30 pF (same time constant, a third of XRN's noise). The
        raised output diode and the removed load capacitor add noise back (design notes).
      - ``noise`` (dynamic_range)
-     - @G6STATUS@
+     - met at 47.30 dB, the 48 dB target missed
    * - G7
      - cdta_third's degeneration resistor RS sits 620 um from its pair, with about 136 Ohm of
        Metal3 a side that the capacitance-only extraction does not see.
@@ -416,7 +425,7 @@ logic and the documents.
        ``out`` because ``out`` rests at 100 mV, where no vss-referred sink keeps 50 mV of
        margin.
      - ``output`` (diode_ua, pole_ns at codes 16, 0 and 31)
-     - @H1STATUS@
+     - fixed: the diode stands at 1.05 to 1.13 uA at every code and corner
    * - G11
      - The trim procedure printed the measured time of its chosen code without judging it. A
        curve that needs a code past 31 gave code 31 at 1.914 us with exit status 0, and a

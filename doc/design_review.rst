@@ -379,8 +379,9 @@ logic and the documents.
        idle and the 500 fC pulse, with the own row saturation_margin (50 mV). Repairs in
        cdta_input, the holder, bias_dac, the output stage and both drawn integrators (RB).
      - ``headroom`` (saturation_margin), ``make headroom``
-     - open: -90 mV at ff_hot (the holder's nA mirror copies), 15 mV at ss_cold;
-       every device the review named is repaired except XMC at the ff_hot peak (-19 mV)
+     - open: -90 mV at ff_hot, 15 mV at ss_cold. Repaired: cdta_input's XM3/XM4 and
+       copies, the DAC's cascodes. Short: XMC (-19 mV at the ff_hot peak), XMDC (39 mV).
+       Not repaired: the holder's nA mirror copies (-90 mV)
    * - G6
      - Output noise 1.71 mV at tt, cdta_input 54 % of it, the nbf chain 20 %, all rppd 24 %.
      - moderate

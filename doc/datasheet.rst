@@ -3,9 +3,9 @@ cocshaper datasheet
 
 cocshaper is a trimmable current-mode semi-Gaussian shaper for one readout channel of a
 radiation-detector front end on IHP SG13G2. It shapes 5 to 500 fC into a CR-(RC)^2 pulse that
-peaks 1.01 us after the charge and drives 399 mV at 500 fC into an ADC's 1 pF, on a baseline
-held at 100 mV. A serial trim register sets the 5-bit code that trims the peaking time in
-production.
+peaks 1.00 us after the charge once trimmed (0.98 us at code 16, tt) and drives 415 mV at
+500 fC into an ADC's 1 pF, on a baseline held at 100 mV. A serial trim register sets the 5-bit
+code that trims the peaking time in production.
 
 Every figure below is marked by its source:
 
@@ -44,7 +44,7 @@ vdd, vss   supply      1.08 to 1.32 V
 ``cocshaper in out iref trim4 trim3 trim2 trim1 trim0 vdd vss``. After a supply ramp the
 baseline holder runs in a fast mode until about 91 us after the ramp starts, and the channel
 is ready from 100 us. The code must be static during a pulse. After a code change the
-baseline settles with the holder's time constant (about 160 us).
+baseline settles with the holder's time constant (about 360 us at tt).
 
 Trim register
 -------------
@@ -96,50 +96,55 @@ corners, and the margin is its distance to that limit.
 ===================================  ===============  ===========  ==================  ========  =========
 Figure                               Limit            Worst        Where               Margin    Source
 ===================================  ===============  ===========  ==================  ========  =========
-Peak at 100 fC                       72 to 88 mV      81.9 mV      tt                  6.1 mV    extracted
-Peak at 100 fC                       60 to 100 mV     86.9 mV      ss_cold             13.1 mV   extracted
-Peaking time at 100 fC               0.95 to 1.05 us  1.012 us     tt                  38 ns     extracted
-Peaking time at 100 fC               0.80 to 1.25 us  0.997 us     ss_cold             197 ns    extracted
-Peaking time, 30 mismatch samples    0.90 to 1.10 us  1.024 us     tt                  76 ns     extracted
-Peak at 500 fC                       none             399 mV       tt                            extracted
-Peaking time after trim, 27 C        0.97 to 1.03 us  1.012 us     tt                  18 ns     extracted
-Peaking drift, -20 to 85 C           within 20 %      +15.1 %      tt at 85 C          4.9 pts   extracted
-INL, 5 to 500 fC                     at most 1 %      0.74 %       ff_hot              0.26 pts  extracted
-Dynamic range, .noise                at least 46 dB   47.44 dB     tt                  1.44 dB   extracted
-Output noise, 1 kHz to 100 MHz       none             1.71 mV rms  tt                            extracted
-Baseline offset, sigma               at most 3.33 %   0.67 %       tt, 30 samples      2.66 pts  extracted
-Baseline, mean and 3 sigma           within 10 %      2.13 %       tt, 30 samples      7.9 pts   extracted
-Baseline at each corner              within 3.33 %    -1.21 %      ff_hot              2.1 pts   extracted
-Supply power at 1.2 V                at most 150 uW   122.5 uW     tt                  27.5 uW   extracted
-Input loop phase margin              at least 45 deg  49.8 deg     ss_cold, 20 uA      4.8 deg   extracted
-Integrator loop phase margin         at least 45 deg  71.8 deg     ff_hot              26.8 deg  extracted
-Holder loop phase margin             at least 45 deg  88.9 deg     ff_hot              43.9 deg  extracted
-Peak after a supply ramp             60 to 100 mV     87.5 mV      ss_cold             12.5 mV   extracted
-Baseline after a supply ramp         within 1 %       +0.27 %      ss_cold             0.73 pts  extracted
-Output step for a 20 mV supply step  at most 1 %      1.22 %       ss_cold             missed    extracted
-tau span on C/G, code 16 to 31       at most -25 %    -25.6 %      tt, second          0.6 pts   extracted
-tau span on C/G, code 16 to 0        at least 25 %    +226 %       tt, second          large     extracted
-Peaking-time span, code 16 to 31     at most -25 %    -16.8 %      tt                  missed    extracted
-Peaking-time span, code 16 to 0      at least 25 %    +140 %       tt                  large     extracted
-tau = C/G of cdta_second             0.30 to 0.62 us  0.367 us     tt                  67 ns     extracted
-tau = C/G of cdta_third              0.30 to 0.62 us  0.355 us     tt                  55 ns     extracted
-Model peak against transistors       within 3 %       -1.76 %      ff_hot              1.24 pts  model
+Peak at 100 fC                       72 to 88 mV      85.3 mV      tt                  2.7 mV    extracted
+Peak at 100 fC                       60 to 100 mV     89.2 mV      ss_cold             10.8 mV   extracted
+Peaking time at 100 fC               0.95 to 1.05 us  0.981 us     tt                  31 ns     extracted
+Peaking time at 100 fC               0.80 to 1.25 us  0.974 us     ss_cold             174 ns    extracted
+Peaking time, 30 mismatch samples    0.90 to 1.10 us  0.965 us     tt                  65 ns     extracted
+Peak at 500 fC                       none             415 mV       tt                            extracted
+Peaking time after trim, 27 C        0.97 to 1.03 us  1.001 us     tt                  29 ns     extracted
+Peaking drift, -20 to 85 C           within 20 %      +13.5 %      ss_cold at 85 C     6.5 pts   extracted
+INL, 5 to 500 fC                     at most 1 %      0.48 %       ss_cold             0.52 pts  extracted
+Dynamic range, .noise                at least 46 dB   47.30 dB     tt                  1.30 dB   extracted
+Output noise, 1 kHz to 100 MHz       none             1.80 mV rms  tt                            extracted
+Baseline offset, sigma               at most 3.33 %   0.50 %       tt, 30 samples      2.83 pts  extracted
+Baseline, mean and 3 sigma           within 10 %      1.65 %       tt, 30 samples      8.4 pts   extracted
+Baseline at each corner              within 3.33 %    -1.15 %      ff_hot              2.2 pts   extracted
+Supply power at 1.2 V                at most 150 uW   123.5 uW     tt                  26.5 uW   extracted
+Input loop phase margin              at least 45 deg  49.9 deg     ss_cold, 20 uA      4.9 deg   extracted
+Integrator loop phase margin         at least 45 deg  72.0 deg     ff_hot              27.0 deg  extracted
+Holder loop phase margin             at least 45 deg  89.1 deg     ff_hot              44.1 deg  extracted
+Peak after a supply ramp             60 to 100 mV     89.1 mV      ss_cold             10.9 mV   extracted
+Baseline after a supply ramp         within 1 %       -0.39 %      ss_cold             0.61 pts  extracted
+Output step for a 20 mV supply step  at most 1 %      1.43 %       ss_cold             missed    extracted
+Saturation margin, every device      at least 50 mV   -90 mV       ff_hot              missed    extracted
+Output stage pole                    at most 50 ns    46.8 ns      ss_cold             3.2 ns    extracted
+tau span on C/G, code 16 to 31       at most -25 %    -25.3 %      tt, second          0.3 pts   extracted
+tau span on C/G, code 16 to 0        at least 25 %    +221 %       tt, second          large     extracted
+Peaking-time span, code 16 to 31     at most -25 %    -17.3 %      tt                  missed    extracted
+Peaking-time span, code 16 to 0      at least 25 %    +142 %       tt                  large     extracted
+tau = C/G of cdta_second             0.30 to 0.62 us  0.364 us     ff_hot              64 ns     extracted
+tau = C/G of cdta_third              0.30 to 0.62 us  0.354 us     ff_hot              54 ns     extracted
+Model peak against transistors       within 3 %       +1.43 %      ss_cold             1.57 pts  model
 Register bench failures              0                0            4,000 transactions            RTL
 Unknown outputs after reset          0                0            Icarus                        RTL
-Setup slack, 20 ns sclk              at least 0       7.20 ns      slow                7.20 ns   routed
+Setup slack, 20 ns sclk              at least 0       7.19 ns      slow                7.19 ns   routed
 Hold slack                           at least 0       0.18 ns      fast                0.18 ns   routed
 Routing violations                   0                0            detailed route                routed
 DRC violations, kit's KLayout deck   0                0            main rule set                 routed
 ===================================  ===============  ===========  ==================  ========  =========
 
-The stretch rows gate nothing: the INL reaches 0.74 % at ff_hot against 0.5 %, and the
-dynamic range 47.44 dB against 52 dB. Two own rows are missed and stay on the pending list.
-The peaking-time span at code 31 reaches -16.8 %, because about 0.2 us of pole delay does not
-scale with the code while the time constants span more than 25 %. The output step for a 20 mV
-supply step reads 0.83 % at ss_cold on the schematics and 0.96 to 1.22 % with the drawn
-blocks extracted, whose copy nodes' wiring lets the supply edge through (see the design
-notes). The routed register's timing and routing figures are the flow's own, and its DRC
-figure is the kit's KLayout deck run on the routed GDS by the flow bench.
+The stretch rows gate nothing: the INL reaches 0.48 % at ss_cold against 0.5 % (met at every
+corner), and the dynamic range 47.30 dB against 52 dB. Three own rows are missed and stay on
+the pending list. The peaking-time span at code 31 reaches -17.3 %, because about 0.3 us of
+the integrators' copy-pole and degeneration delay does not scale with the code while the time
+constants span more than 25 %. The output step for a 20 mV supply step reads 1.11 to 1.43 %;
+the third stage's share alone is 0.95 % at ss_cold. The saturation margin fails at the
+holder's nA mirror copies at ff_hot, and the drawn integrators' copies keep 26 to 40 mV there
+(see the design notes). The peaking time walks by -8.8 % from 5 to 500 fC at tt (1.012 to
+0.923 us, ``linearity``), against a target of 3 %. The routed register's timing and routing
+figures are the flow's own, and its DRC figure is the kit's KLayout deck run on the routed
+GDS by the flow bench.
 
 Peak against charge
 -------------------
@@ -223,24 +228,26 @@ bench (``signoff sim signoff/cocshaper.toml model --corner tt``):
 =================================  ===================  ==========================================
 Parameter                          tt                   Meaning
 =================================  ===================  ==========================================
-g_in                               0.567 mS             input conductance (17.6 ns with 10 pF)
-gain1, gain2, gain3                0.998, 3.81, 0.974   stage current gains
-a1_1, a1_2, a1_3                   291, 425, 428 ns     s coefficient of each stage
-compression1, 2, 3                 0.00, 0.22, 0.67 %   gain lost at each stage's 500 fC peak
-peak1, peak2, peak3                1.48, 2.52, 1.72 uA  each stage's measured 500 fC peak
-gain_out, tau_mirror               9.06, 72 ns          output mirror
-compression_out                    2.88 %               output mirror and load at 500 fC
-r_out, c_out                       26.6 kOhm, 0.68 pF   load at out, besides the ADC's 1 pF
-f_holder                           1.06 kHz             holder's crossing
+g_in                               0.564 mS             input conductance (17.7 ns with 10 pF)
+gain1, gain2, gain3                0.998, 3.85, 0.983   stage current gains
+a1_1, a1_2, a1_3                   300, 425, 427 ns     s coefficient of each stage
+compression1, 2, 3                 -0.03, 0.30, 0.74 %  gain lost at each stage's 500 fC peak
+peak1, peak2, peak3                1.44, 2.49, 1.73 uA  each stage's measured 500 fC peak
+gain_out, tau_mirror               9.18, 44 ns          output mirror
+compression_out                    0.63 %               output mirror and load at 500 fC
+r_out, c_out                       26.5 kOhm, 0.20 pF   load at out, besides the ADC's 1 pF
+f_holder                           442 Hz               holder's crossing
 =================================  ===================  ==========================================
 
-Against the transistors the peaks agree within +0.28 % (tt), +1.43 % (ss_cold) and -1.75 %
-(ff_hot) (``signoff sim signoff/cocshaper.toml model``, one corner at a time). The model
-peaks 48 ns later than the channel at tt (1.060 against 1.012 us). Why is not verified. The
-channel's transient peaks earlier as the charge grows (1.056 us at 5 fC, 1.012 us at 100 fC
-and 0.943 us at 500 fC, ``make plots``), which a model linear but for static compressions
-does not follow, but no committed bench shows that the channel's small-signal response peaks
-where the model does.
+These are the figures of the ``model`` bench in the clean-clone run named in the README.
+Against the transistors the peaks agree within +1.07 % (tt), +1.43 % (ss_cold) and -0.82 %
+(ff_hot). The mirror's gain is read at the low end of its band and only its pole is fitted,
+because the stage now has two poles of similar size (input diode and p) and a free one-pole
+fit overstated its gain by 3 %. The model peaks 36 ns later than the channel at tt (1.017
+against 0.981 us). Why is not verified. The channel's transient peaks earlier as the charge
+grows (1.012 us at 5 fC and 0.923 us at 500 fC, ``linearity``), which a model linear but for
+static compressions does not follow, but no committed bench shows that the channel's
+small-signal response peaks where the model does.
 
 Supply current by block
 -----------------------

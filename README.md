@@ -20,7 +20,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
                          +-----^------+    +-----^------+        +-----^------+  |  ibo   |          |
                                |                 |                     |         +--------+------+   |
                                |                 |                     |  corr   |baseline_holder|<--+
-                               |                 |                     |         | 40 pF, 1 kHz  |
+                               |                 |                     |         | 40 pF, 440 Hz |
                                | it1, ib1        | it2, ib2            | it3, ib3+-------^-------+
                          +-----+-----------------+---------------------+-----------------+ ibl ----+
    iref 1 uA ----------->|           bias_dac: I_trim = I_unit (4 + code), copied to every tail   |

@@ -345,8 +345,8 @@ logic and the documents.
        triode at the ss_cold peak.
      - serious
      - XMPO and XMPK at L = 2 um, the copy's cascode XMPKC wide (four 10 um fingers) so k
-       moves little, and the input diode at 1.1 uA with a wider XMI, which puts i3 20 mV
-       lower at ss_cold and swings it less.
+       moves little, and the input diode at 1.1 uA, which swings i3 less at the peak, so
+       XMFWC keeps 54 mV at the ss_cold peak.
      - ``linearity`` (inl, inl_stretch), ``headroom``
      - met: INL 0.44 to 0.48 %, the stretch row met at every corner; XMFWC 54 mV at
        the ss_cold peak

@@ -23,9 +23,9 @@ netlists (``make extracted``).
 .. image:: pulse_charges.png
 
 The pulses at 5, 100 and 500 fC come from ``make plots`` (tt, code 16, extracted), each charge
-in its own run. A 100 fC charge gives 81.9 mV above the 99.8 mV baseline, peaking 1.012 us
-after the charge's centroid. The 5 fC and 500 fC pulses peak at 4.1 mV and 401.5 mV, 1.056 us
-and 0.943 us after it, and the pulse is back on the baseline about 4 us after the charge.
+in its own run. A 100 fC charge gives 85.3 mV above the 99.7 mV baseline, peaking 0.981 us
+after the charge's centroid. The 5 fC and 500 fC pulses peak at 4.3 mV and 418.2 mV, 1.012 us
+and 0.923 us after it, and the pulse is back on the baseline about 4 us after the charge.
 
 Ports
 -----
@@ -152,12 +152,14 @@ Peak against charge
 .. image:: peak_vs_charge.png
 
 From ``make plots`` (extracted, nine charges at each corner). The peak is linear in the charge
-from 5 to 500 fC, with slopes from 0.72 mV/fC (ff_hot) to 0.84 mV/fC (ss_cold). The worst
-deviation from the least-squares line is at 500 fC at every corner: 0.52 % of full scale at
-tt, 0.63 % at ss_cold and 0.74 % at ff_hot.
+from 5 to 500 fC, with slopes at 100 fC from 0.79 mV/fC (ff_hot) to 0.89 mV/fC (ss_cold). The
+worst deviation from the least-squares line is at 500 fC at every corner: 0.47 % of full scale
+at tt, 0.49 % at ss_cold and 0.44 % at ff_hot.
 
 On the same nine charges the Verilog-A model, with its parameters from the block benches at
-each corner, gives (``make model-inl``, which reruns the transistors' bench too):
+each corner, gave the figures below (``make model-inl``, which reruns the transistors' bench
+too). They were made on the design before the output stage and the integrators' margins were
+reworked, and ``make model-inl`` has not been rerun since:
 
 =========  ================  ==========  =========================
 Corner     INL, transistors  INL, model  500 fC, transistors/model
@@ -169,7 +171,8 @@ ff_hot     0.735 %           0.605 %     362.3 / 353.4 mV
 
 Both are worst at 500 fC at every corner. Over 50 charges from 10 to 500 fC the model gives
 0.59 % (tt), 0.66 % (ss_cold) and 0.64 % (ff_hot), with its worst point at 10 fC
-(``make model-records``, before the compressions were read at the measured stage peaks).
+(``make model-records``, on the design before the output stage was reworked, and before the
+compressions were read at the measured stage peaks).
 
 Peaking time against the code
 -----------------------------
@@ -178,30 +181,33 @@ Peaking time against the code
 
 From ``make model-records``: the model at each of the 32 codes and three corners, with its
 parameters measured by the block benches at that code and corner. Only the model is plotted.
-At code 16 it peaks 41 to 54 ns later than the transistors (1.060, 1.038 and 1.106 us at tt,
-ss_cold and ff_hot, against 1.012, 0.997 and 1.052 us in the sign-off run), so the
-transistors' curves would sit about that much lower. On the model the span from code 16 is
--15.1 % at code 31 and +130 % at code 0 at tt (-16.8 and +140 % on the transistors), and one
-code step moves the peaking time by at most 3.7 % above code 8. The trim itself is judged on
-the transistors at every corner (``trim``). It measures the code that its fit chooses and
-the neighbour on the side of the error, keeps the closer, and fails if that code is clamped
-at 0 or 31 or lands more than 3 % from 1.00 us. At tt the fit chooses code 16, which peaks at
-1.012 us, and its neighbour 17 peaks at 0.993 us, so the trim keeps 17
-(``signoff sim signoff/cocshaper.toml trim --corner tt``).
+The plot and the figures in this paragraph were made on the design before the output stage
+and the integrators' margins were reworked, and ``make model-records`` has not been rerun
+since. On that design the model peaked 41 to 54 ns later than the transistors at code 16, and
+its span from code 16 was -15.1 % at code 31 and +130 % at code 0 at tt (-16.8 and +140 % on
+the transistors then), with one code step moving the peaking time by at most 3.7 % above code
+8. On the transistors as committed, the sign-off run's trim bench reads 1.228, 0.981, 0.870
+and 0.812 us at codes 8, 16, 24 and 31 at tt (2.371 us at code 0), a span of -17.3 and
++142 %. The trim is judged on the transistors at every corner (``trim``). It measures the
+code that its fit chooses and the neighbour on the side of the error, keeps the closer, and
+fails if that code is clamped at 0 or 31 or lands more than 3 % from 1.00 us. At tt it keeps
+code 15 at 1.001 us, at 27 C it keeps code 21 on the ss corner and 11 on the ff corner, each
+within 0.1 % of 1.00 us.
 
 Noise
 -----
 
 .. image:: noise_spectrum.png
 
-From ``make plots`` (tt, extracted). The output noise from 1 kHz to 100 MHz is 1.71 mV rms,
-47.4 dB below the 500 fC peak. Most of it lies below 1 MHz, inside the shaper's passband, and
+From ``make plots`` (tt, extracted). The output noise from 1 kHz to 100 MHz is 1.80 mV rms,
+47.3 dB below the 500 fC peak. Most of it lies below 1 MHz, inside the shaper's passband, and
 the density falls steeply above a few MHz.
 
 Pulse trains
 ------------
 
-From ``make model-records`` (model, tt), 100 charges each. The peak is read above the level
+From ``make model-records`` (model, tt, on the design before the output stage was reworked;
+not rerun since), 100 charges each. The peak is read above the level
 just before each charge.
 
 ============  =========  ==========  =========  ===========================
@@ -253,19 +259,36 @@ Supply current by block
 -----------------------
 
 Idle, tt, 1.2 V, code 16, from ``make supply-split``. The DAC's figure contains the tail
-currents that it sources into the three transconductors.
+currents that it sources into the three transconductors; the input stage's tail reference is
+one half tail, so the DAC sources half of that stage's tail current.
 
 ================  =========
 Block             Current
 ================  =========
-bias_dac          39.1 uA
-cdta_input        29.9 uA
-cdta_second       9.1 uA
-cdta_third        16.6 uA
-output_stage      6.3 uA
+bias_dac          31.4 uA
+cdta_input        29.4 uA
+cdta_second       9.2 uA
+cdta_third        16.8 uA
+output_stage      15.1 uA
 baseline_holder   1.1 uA
-total             102.1 uA
+total             102.9 uA
 ================  =========
+
+The same target steps each block's own supply pin alone by 20 mV at idle and prints the
+largest excursion at ``out`` within 20 us, as a share of the 500 fC peak. The budget is
+0.25 % a block; the row "none" steps nothing and is the bench's floor.
+
+================  ========  ========  ========
+Block             tt        ss_cold   ff_hot
+================  ========  ========  ========
+none              0.02 %    0.02 %    0.02 %
+bias_dac          0.09 %    0.12 %    0.07 %
+cdta_input        0.28 %    0.33 %    0.27 %
+cdta_second       0.21 %    0.23 %    0.21 %
+cdta_third        0.87 %    0.95 %    0.83 %
+output_stage      0.31 %    0.34 %    0.29 %
+baseline_holder   0.11 %    0.11 %    0.10 %
+================  ========  ========  ========
 
 Linear range
 ------------

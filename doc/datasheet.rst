@@ -295,15 +295,18 @@ Linear range
 
 The 2 % linear range of each stage's transconductor (the output excursion at which its chord
 transconductance falls 2 % below the small-signal value) against the stage's peak at 500 fC,
-from ``make linear-range`` at tt.
+from ``make linear-range`` at tt. The bench divides by peaks typed into it from an earlier run
+(1.08, 0.40 and 1.17 uA). In the chain, the ``model`` DC bench of the clean-clone run measures
+1.44 uA, 0.65 uA (2.49 uA after the second stage's copy of 3.85) and 1.73 uA at tt, and the
+last column gives the ratio against those.
 
-============  ============  ============  ======
-Stage         Linear range  Peak, 500 fC  Ratio
-============  ============  ============  ======
-cdta_input    4.93 uA       1.08 uA       4.56
-cdta_second   1.30 uA       0.40 uA       3.25
-cdta_third    4.12 uA       1.17 uA       3.52
-============  ============  ============  ======
+============  ============  ============  =============  ==============
+Stage         Linear range  Typed peak    Typed ratio    Chain ratio
+============  ============  ============  =============  ==============
+cdta_input    4.28 uA       1.08 uA       3.96           2.97
+cdta_second   1.39 uA       0.40 uA       3.47           2.15
+cdta_third    4.33 uA       1.17 uA       3.70           2.50
+============  ============  ============  =============  ==============
 
 Compression
 -----------
@@ -312,14 +315,14 @@ Each stage's gain at its own 500 fC peak against its gain at 10 fC, from ``make 
 (positive is compression). The first stage's output peak grows at 500 fC, because the input
 time constant falls from about 15 ns idle to 5 ns as the cascode carries 20 uA, so its first
 peak is less smoothed. The later stages integrate that charge, and the channel's INL stays at
-0.52 to 0.74 %. The model reads its compressions from static sweeps instead (see Model).
+0.44 to 0.48 %. The model reads its compressions from static sweeps instead (see Model).
 
 ============  =======  =======  =======
 Stage         tt       ss_cold  ff_hot
 ============  =======  =======  =======
-cdta_input    -3.9 %   -3.3 %   -4.7 %
-cdta_second   -0.22 %  +0.17 %  -0.65 %
-cdta_third    +0.48 %  +0.51 %  +0.91 %
+cdta_input    -4.5 %   -3.8 %   -5.6 %
+cdta_second   -0.22 %  +0.18 %  -0.91 %
+cdta_third    +0.46 %  +0.47 %  +0.45 %
 ============  =======  =======  =======
 
 Area
@@ -327,7 +330,7 @@ Area
 
 The area is reported and not bound (``make area``). The drawn blocks are measured on their
 GDS, capacitors included. The others are estimated from their devices (W x L of every MOS,
-cap_cmim and rppd) times 3.20, the ratio of the two drawn blocks' area to their own devices'.
+cap_cmim and rppd) times 3.19, the ratio of the two drawn blocks' area to their own devices'.
 The estimate is likely low for bias_dac and output_stage, which are mostly small
 transistors.
 
@@ -336,11 +339,11 @@ Block             Size            Area          Source
 ================  ==============  ============  =====================
 cdta_second       328 x 215 um    70,535 um2    drawn
 cdta_third        922 x 182 um    167,387 um2   drawn
-cdta_input                        148,112 um2   estimated
-baseline_holder                   96,288 um2    estimated
-bias_dac                          6,173 um2     estimated
-output_stage                      2,369 um2     estimated
-channel                           490,865 um2   sum
+cdta_input                        190,672 um2   estimated
+baseline_holder                   96,149 um2    estimated
+bias_dac                          19,644 um2    estimated
+output_stage                      14,016 um2    estimated
+channel                           558,403 um2   sum
 trim register     95 x 95 um      9,025 um2     routed
 ================  ==============  ============  =====================
 
@@ -364,5 +367,5 @@ The reference design is the CDTA shaper of *Realization of S-G Shapers for Detec
 Front Ends* (Pandey, Sayal, Tripathi, Pandey, Elixir Signal Processing 66, 2014), simulated in
 a 0.25 um process at +-1.8 V. Its Table 3 gives the current-mode CDTA shaper 0.62 mW and a
 dynamic range of 16.06 dB, taken up to 1 % THD. cocshaper takes 0.12 mW at 1.2 V. Its dynamic
-range of 47.4 dB is the 500 fC peak over the rms output noise, a different definition, and
-its peak stays within 0.74 % of a straight line up to 500 fC at every corner.
+range of 47.3 dB is the 500 fC peak over the rms output noise, a different definition, and
+its peak stays within 0.49 % of a straight line up to 500 fC at every corner.

@@ -7,6 +7,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$1
 cd "$root"
+# run_corner.sh takes its deck relative to the project root
+out=$(realpath -m --relative-to="$root" "$out")
 blocks=(none bias_dac cdta_input cdta_second cdta_third output_stage baseline_holder)
 corners=(tt ss_cold ff_hot)
 mkdir -p "$out"

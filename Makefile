@@ -81,6 +81,16 @@ CROSSING_BENCHES ?= loop pulse startup integrator_second integrator_third
 crossings: $(CELL_NETLISTS)
 	benches/crossings/run.sh $(CROSSING_BENCHES)
 
+# trim at 100 fC, then 5 and 500 fC at the chosen code, at 1.08 and 1.32 V and 27 C, outside CI
+TRIM_SUPPLY_CORNERS := tt ss_cold ff_hot
+.PHONY: trim-supply
+trim-supply: $(CELL_NETLISTS) $(LAYOUTS)
+	@for corner in $(TRIM_SUPPLY_CORNERS); do \
+	    signoff sim signoff/cocshaper.toml trim --corner $$corner --at temp=27 --at vdd=1.08,1.32 \
+	        --out build/trim_supply/$$corner > build/trim_supply.$$corner.log 2>&1 || true; \
+	    grep '^trim ' build/trim_supply.$$corner.log || { cat build/trim_supply.$$corner.log; exit 1; }; \
+	done
+
 # the kit's LU.b and wide-metal spacing rules, measured on each drawn block
 .PHONY: rules
 rules: $(LAYOUTS)

@@ -29,11 +29,16 @@ def register_lines(code):
             f"readback_code = {code}\n")
 
 
-def fake_simulator(curve_us, calls=None):
-    def simulate(code):
-        if calls is not None:
-            calls.append(code)
-        return (f"No. of Data Rows : 2043\npeaking_us = {curve_us(code):.6e}\n"
+def fake_simulator(curve_us, calls=None, charge_calls=None, walk_us=None):
+    """Peaking time curve_us(code) at 100 fC, moved by walk_us[charge] at other charges."""
+    def simulate(code, charge_fc=100):
+        if charge_fc == 100:
+            if calls is not None:
+                calls.append(code)
+        elif charge_calls is not None:
+            charge_calls.append((code, charge_fc))
+        value = curve_us(code) + (walk_us or {}).get(charge_fc, 0.0)
+        return (f"No. of Data Rows : 2043\npeaking_us = {value:.6e}\n"
                 + register_lines(code))
     return simulate
 
@@ -163,6 +168,7 @@ def test_procedure_at_tt(capsys):
         "code8_peaking_us", "code24_peaking_us",
         "code0_peaking_us", "code16_peaking_us", "code31_peaking_us",
         "span_fast_pct", "span_slow_pct", "trim_code", "peaking_us",
+        "charge_peaking_us", "charge_peaking_us", "charge_walk_pct",
     ]
     values = figures(out)
     assert values["code8_peaking_us"] == pytest.approx(T8 / US)
@@ -173,7 +179,7 @@ def test_procedure_at_tt(capsys):
     # t31/t16 = 0.657143 and t0/t16 = 4.2
     assert values["span_fast_pct"] == pytest.approx(-34.2857, abs=1e-3)
     assert values["span_slow_pct"] == pytest.approx(320.0, abs=1e-3)
-    assert out[-2] == "trim_code = 16"
+    assert out[-5] == "trim_code = 16"
     assert values["peaking_us"] == pytest.approx(1.0)
 
     # Code 16 is both the span point and the chosen code, so it runs once.
@@ -194,6 +200,7 @@ def test_procedure_at_other_corner_verifies_chosen_code(capsys):
     assert err == []
     assert [line.split(" = ")[0] for line in out] == [
         "code8_peaking_us", "code24_peaking_us", "trim_code", "peaking_us",
+        "charge_peaking_us", "charge_peaking_us", "charge_walk_pct",
     ]
     assert out[2] == "trim_code = 19"
     assert figures(out)["peaking_us"] == pytest.approx(slow_us(19))
@@ -228,7 +235,7 @@ def test_procedure_steps_to_the_slower_neighbour(capsys):
     status, out, err = run_main(capsys, fake_simulator(curve, calls))
     assert status == 0
     assert err == []
-    assert out[-2:] == ["trim_code = 14", "peaking_us = 1"]
+    assert out[-5:-3] == ["trim_code = 14", "peaking_us = 1"]
     assert sorted(calls) == [0, 8, 14, 15, 16, 24, 31]
 
 
@@ -251,7 +258,7 @@ def test_target_is_an_argument(capsys):
                        argv=["--target-us", "0.5"])
     out = capsys.readouterr().out.splitlines()
     assert status == 0
-    assert out[-2:] == ["trim_code = 16", "peaking_us = 0.5"]
+    assert out[-5:-3] == ["trim_code = 16", "peaking_us = 0.5"]
 
 
 @pytest.mark.parametrize("target", ["0", "-1", "nan", "inf"])
@@ -270,8 +277,8 @@ def test_procedure_fails_when_clamped_at_code_31(capsys):
     status, out, err = run_main(capsys, fake_simulator(lambda code: 0.2 + 60 / (4 + code), calls),
                                 corner="ss_cold")
     assert status == 1
-    assert out[-2] == "trim_code = 31"
-    assert figures(out[-1:])["peaking_us"] == pytest.approx(0.2 + 60 / 35, rel=1e-6)
+    assert out[-5] == "trim_code = 31"
+    assert figures(out[-4:-3])["peaking_us"] == pytest.approx(0.2 + 60 / 35, rel=1e-6)
     assert len(err) == 1
     assert "code 31" in err[0] and "out of range" in err[0]
     assert sorted(calls) == [8, 24, 31]
@@ -282,7 +289,7 @@ def test_procedure_fails_when_clamped_at_code_0(capsys):
     status, out, err = run_main(capsys, fake_simulator(lambda code: 0.2 + 2 / (4 + code)),
                                 corner="ff_hot")
     assert status == 1
-    assert out[-2] == "trim_code = 0"
+    assert out[-5] == "trim_code = 0"
     assert len(err) == 1
     assert "code 0" in err[0] and "out of range" in err[0]
 
@@ -294,7 +301,7 @@ def test_procedure_fails_when_the_best_code_misses_by_more_than_3_percent(capsys
 
     status, out, err = run_main(capsys, fake_simulator(curve), corner="ss_cold")
     assert status == 1
-    assert out[-2:] == ["trim_code = 16", "peaking_us = 1.05"]
+    assert out[-5:-3] == ["trim_code = 16", "peaking_us = 1.05"]
     assert len(err) == 1
     assert "+5.00 %" in err[0] and "3 %" in err[0]
 
@@ -308,7 +315,7 @@ def test_procedure_fails_when_the_chosen_code_measures_far_off(capsys):
     calls = []
     status, out, err = run_main(capsys, fake_simulator(curve, calls), corner="ss_cold")
     assert status == 1
-    assert out[-2:] == ["trim_code = 16", "peaking_us = 1.5"]
+    assert out[-5:-3] == ["trim_code = 16", "peaking_us = 1.5"]
     assert len(err) == 1
     assert "+50.00 %" in err[0]
     assert sorted(calls) == [8, 16, 17, 24]
@@ -335,7 +342,7 @@ def test_procedure_runs_at_most_four_at_once(capsys):
     running = []
     peak = []
 
-    def simulate(code):
+    def simulate(code, charge_fc=100):
         with lock:
             running.append(code)
             peak.append(len(running))
@@ -356,7 +363,7 @@ def test_procedure_runs_at_most_four_at_once(capsys):
 def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
     bad_text = (CASES / case).read_text()
 
-    def simulate(code):
+    def simulate(code, charge_fc=100):
         if code == bad_code:
             return bad_text + register_lines(code)
         return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
@@ -369,7 +376,7 @@ def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
 
 
 def test_procedure_fails_on_missing_measurement(capsys):
-    def simulate(code):
+    def simulate(code, charge_fc=100):
         if code == 19:
             raise TrimError("code 19: ngspice exited with 1")
         return f"peaking_us = {0.3 + 16 / (4 + code):.6e}\n" + register_lines(code)
@@ -391,6 +398,90 @@ def test_procedure_fails_on_non_positive_time(capsys):
     status, out, err = run_main(capsys, fake_simulator(lambda code: 0.0 if code == 31 else 1.0))
     assert status == 1
     assert len(err) == 1
+
+
+# Both ends of the charge range at the trimmed code
+
+def test_charge_runs_at_the_trimmed_code(capsys):
+    # ss_cold curve 0.3 us + 16 us/(4 + code) trims to code 19 (see above); 5 fC is
+    # 30 ns slower and 500 fC 60 ns faster than 100 fC there
+    def slow_us(code):
+        return 0.3 + 16 / (4 + code)
+
+    charge_calls = []
+    simulate = fake_simulator(slow_us, charge_calls=charge_calls,
+                              walk_us={5: 0.030, 500: -0.060})
+    status, out, err = run_main(capsys, simulate, corner="ss_cold")
+
+    assert status == 0, err
+    assert sorted(charge_calls) == [(19, 5), (19, 500)]
+    names = [line.split(" = ")[0] for line in out[-3:]]
+    assert names == ["charge_peaking_us", "charge_peaking_us", "charge_walk_pct"]
+    low, high, walk = (float(line.split(" = ")[1]) for line in out[-3:])
+    assert low == pytest.approx(slow_us(19) + 0.030, rel=1e-6)
+    assert high == pytest.approx(slow_us(19) - 0.060, rel=1e-6)
+    assert walk == pytest.approx(-9.0 / slow_us(19), rel=1e-5)
+
+
+def test_charge_runs_keep_their_order_when_500fc_is_slower(capsys):
+    simulate = fake_simulator(reference_us, walk_us={5: -0.020, 500: 0.050})
+    status, out, err = run_main(capsys, simulate, corner="ff_hot")
+
+    assert status == 0, err
+    assert out[-3:] == ["charge_peaking_us = 0.98", "charge_peaking_us = 1.05",
+                        "charge_walk_pct = 7"]
+
+
+def test_charge_runs_follow_the_neighbour_step():
+    # the fit picks code 16, the step moves to 17 (see above), and the charges follow
+    def curve(code):
+        return 0.2 + 20 / (8 + code)
+
+    charge_calls = []
+    values = trim.run_trim(fake_simulator(curve, charge_calls=charge_calls), "ss_cold")
+    assert dict(values)["trim_code"] == 17
+    assert sorted(charge_calls) == [(17, 5), (17, 500)]
+
+
+@pytest.mark.parametrize("case", [
+    "peaking_nan.log", "peaking_garbled.log", "peaking_missing.log", "peaking_twice.log",
+])
+@pytest.mark.parametrize("bad_charge", [5, 500])
+def test_procedure_fails_on_bad_charge_measurement(capsys, case, bad_charge):
+    bad_text = (CASES / case).read_text()
+
+    def simulate(code, charge_fc=100):
+        if charge_fc == bad_charge:
+            return bad_text + register_lines(code)
+        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
+
+    status, out, err = run_main(capsys, simulate)
+    assert status == 1
+    assert out == []
+    assert len(err) == 1
+    assert f"code 16, {bad_charge} fC" in err[0]
+
+
+def test_procedure_fails_when_a_charge_run_fails(capsys):
+    def simulate(code, charge_fc=100):
+        if charge_fc == 500:
+            raise TrimError("code 16, 500 fC: ngspice exited with 1")
+        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
+
+    status, out, err = run_main(capsys, simulate)
+    assert status == 1
+    assert out == []
+    assert "500 fC" in err[0]
+
+
+def test_charge_run_checks_the_register(capsys):
+    def simulate(code, charge_fc=100):
+        loaded = code + 1 if charge_fc == 5 else code
+        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(loaded)
+
+    status, out, err = run_main(capsys, simulate, corner="ss_cold")
+    assert status == 1
+    assert "5 fC" in err[0]
 
 
 # Register checks
@@ -423,7 +514,7 @@ def test_check_register_rejects_missing_line(missing):
 
 
 def test_procedure_fails_when_register_keeps_reset_code(capsys):
-    def simulate(code):
+    def simulate(code, charge_fc=100):
         return f"peaking_us = {reference_us(16):.6e}\n" + register_lines(16)
 
     status, out, err = run_main(capsys, simulate)
@@ -481,16 +572,19 @@ def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
     out, err = capsys.readouterr()
 
     assert status == 0, err
-    assert out.splitlines()[-2:] == ["trim_code = 16", "peaking_us = 1"]
+    assert out.splitlines()[-5:] == ["trim_code = 16", "peaking_us = 1",
+                                     "charge_peaking_us = 1", "charge_peaking_us = 1",
+                                     "charge_walk_pct = 0"]
 
     work = tmp_path / "work"
     root = Path(trim.__file__).resolve().parents[2]
     assert (work / "trim_code08.spice").read_text() == (
-        "* cocshaper trim point, code 8\n"
+        "* cocshaper trim point, code 8, 100 fC\n"
         f".include {tmp_path}/header.spice\n"
         f".include {tmp_path}/cells.spice\n"
         f".include {root}/spice/cocshaper.spice\n"
         ".param trimcode = 8\n"
+        ".param charge = 100f\n"
         f'.model trim_register d_cosim simulation="ivlng" sim_args=["{work}/trim_reg.vvp"]\n'
         f".include {root}/benches/include/pulse_tb.spice\n"
         ".end\n"
@@ -498,10 +592,14 @@ def test_runner_writes_decks_and_logs(tmp_path, monkeypatch, capsys):
     assert sorted(path.name for path in work.iterdir()) == [
         "trim_code08.log", "trim_code08.spice",
         "trim_code16.log", "trim_code16.spice",
+        "trim_code16_500fc.log", "trim_code16_500fc.spice",
+        "trim_code16_5fc.log", "trim_code16_5fc.spice",
         "trim_code24.log", "trim_code24.spice",
         "trim_reg.compile.log", "trim_reg.vvp",
     ]
     assert "peaking_us = 1.533333e+00" in (work / "trim_code08.log").read_text()
+    assert ".param charge = 5f\n" in (work / "trim_code16_5fc.spice").read_text()
+    assert ".param charge = 500f\n" in (work / "trim_code16_500fc.spice").read_text()
 
 
 def test_runner_fails_on_ngspice_error(tmp_path, monkeypatch, capsys):

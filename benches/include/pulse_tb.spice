@@ -1,9 +1,10 @@
-* 100 fC at the including deck's trim code, loaded through the trim register, prints peaking_us
+* one charge at the including deck's trim code, loaded through the trim register, prints peaking_us
+* expects .param trimcode and .param charge (100f for the trim itself)
 
 Vdd vdd 0 {vdd}
 
-* detector: 100 fC at 5 us, 5 ns edges and 10 ns flat top, charge centroid at 5.010 us
-Idet in 0 PWL(0 0 5u 0 5.005u 6.6667u 5.015u 6.6667u 5.02u 0)
+* detector: the charge at 5 us, 5 ns edges and 10 ns flat top, charge centroid at 5.010 us
+Idet in 0 PWL(0 0 5u 0 5.005u {charge/15n} 5.015u {charge/15n} 5.02u 0)
 
 .include reference.spice
 .include trim_register.spice

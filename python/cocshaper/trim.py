@@ -16,6 +16,8 @@ CODE_MIN = 0
 CODE_MAX = 31
 TARGET_S = 1.00e-6
 TOLERANCE = 0.03
+TRIM_CHARGE_FC = 100
+RANGE_CHARGES_FC = (5, 500)
 FIT_CODES = (8, 24)
 SPAN_CODES = (0, 16, 31)
 SPAN_CORNER = "tt"
@@ -90,14 +92,15 @@ def choose_code(a, b, target=TARGET_S, n0=N0, lo=CODE_MIN, hi=CODE_MAX):
 
 # Simulation
 
-def deck_text(code, header, netlist, register, root=None):
+def deck_text(code, header, netlist, register, root=None, charge_fc=TRIM_CHARGE_FC):
     root = Path(PROJECT_ROOT if root is None else root)
     lines = [
-        f"* cocshaper trim point, code {code}",
+        f"* cocshaper trim point, code {code}, {charge_fc:g} fC",
         f".include {header}",
         f".include {netlist}",
         f".include {root / 'spice' / 'cocshaper.spice'}",
         f".param trimcode = {code}",
+        f".param charge = {charge_fc:g}f",
         f'.model trim_register d_cosim simulation="ivlng" sim_args=["{register}"]',
         f".include {root / 'benches' / 'include' / 'pulse_tb.spice'}",
         ".end",
@@ -126,22 +129,25 @@ def compile_register(workdir, root=None):
 
 
 def ngspice_runner(header, netlist, workdir):
-    """Return a function that simulates one code and gives back the log text."""
+    """Return a function that simulates one code and charge and gives back the log text."""
     header = os.path.abspath(header)
     netlist = os.path.abspath(netlist)
     workdir = Path(os.path.abspath(workdir))
     workdir.mkdir(parents=True, exist_ok=True)
     register = compile_register(workdir)
 
-    def simulate(code):
-        deck = workdir / f"trim_code{code:02d}.spice"
-        log = workdir / f"trim_code{code:02d}.log"
-        deck.write_text(deck_text(code, header, netlist, register))
+    def simulate(code, charge_fc=TRIM_CHARGE_FC):
+        name = f"trim_code{code:02d}"
+        if charge_fc != TRIM_CHARGE_FC:
+            name += f"_{charge_fc:g}fc"
+        deck = workdir / f"{name}.spice"
+        log = workdir / f"{name}.log"
+        deck.write_text(deck_text(code, header, netlist, register, charge_fc=charge_fc))
 
         try:
             run_batch(deck, workdir, log, TIMEOUT_S)
         except RunError as error:
-            raise TrimError(f"code {code}: {error}") from None
+            raise TrimError(f"code {code}, {charge_fc:g} fC: {error}") from None
         return log.read_text(errors="replace")
 
     return simulate
@@ -159,15 +165,16 @@ def check_register(text, code):
         raise ValueError(f"trim levels {error:g} mV off the rails")
 
 
-def measure(simulate, code):
-    text = simulate(code)
+def measure(simulate, code, charge_fc=TRIM_CHARGE_FC):
+    text = simulate(code, charge_fc)
+    where = f"code {code}" if charge_fc == TRIM_CHARGE_FC else f"code {code}, {charge_fc:g} fC"
     try:
         check_register(text, code)
         value = parse_figure(text, "peaking_us")
     except ValueError as error:
-        raise TrimError(f"code {code}: {error}") from None
+        raise TrimError(f"{where}: {error}") from None
     if value <= 0:
-        raise TrimError(f"code {code}: peaking_us = {value:g} is not positive")
+        raise TrimError(f"{where}: peaking_us = {value:g} is not positive")
     return value
 
 
@@ -213,6 +220,9 @@ def judge(code, time, target, tolerance=TOLERANCE):
 def run_trim(simulate, corner, target=TARGET_S, tolerance=TOLERANCE):
     """Measure, fit, choose, verify and judge. Returns (name, value) pairs to print.
 
+    The trimmed code is also run at each end of the charge range, and those peaking
+    times are printed in the order of RANGE_CHARGES_FC under one name, charge_peaking_us.
+
     Raises TrimError with the figures measured so far in its 'figures' attribute when
     the trimmed code fails its judgement.
     """
@@ -239,6 +249,11 @@ def run_trim(simulate, corner, target=TARGET_S, tolerance=TOLERANCE):
             return peaking_us[code] * 1e-6
 
         trim_code = refine(measured, first_choice, target)
+
+        # the code found at 100 fC, held for both ends of the charge range
+        at_charge = {charge: pool.submit(measure, simulate, trim_code, charge)
+                     for charge in RANGE_CHARGES_FC}
+        range_us = {charge: future.result() for charge, future in at_charge.items()}
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -250,6 +265,10 @@ def run_trim(simulate, corner, target=TARGET_S, tolerance=TOLERANCE):
         figures.append(("span_slow_pct", 100 * (peaking_us[0] / middle - 1)))
     figures.append(("trim_code", trim_code))
     figures.append(("peaking_us", peaking_us[trim_code]))
+    figures += [("charge_peaking_us", range_us[charge]) for charge in RANGE_CHARGES_FC]
+    low, high = RANGE_CHARGES_FC[0], RANGE_CHARGES_FC[-1]
+    figures.append(("charge_walk_pct",
+                    100 * (range_us[high] - range_us[low]) / peaking_us[trim_code]))
 
     try:
         judge(trim_code, peaking_us[trim_code] * 1e-6, target, tolerance)

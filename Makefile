@@ -88,7 +88,9 @@ trim-supply: $(CELL_NETLISTS) $(LAYOUTS)
 	@for corner in $(TRIM_SUPPLY_CORNERS); do \
 	    signoff sim signoff/cocshaper.toml trim --corner $$corner --at temp=27 --at vdd=1.08,1.32 \
 	        --out build/trim_supply/$$corner > build/trim_supply.$$corner.log 2>&1 || true; \
-	    grep '^trim ' build/trim_supply.$$corner.log || { cat build/trim_supply.$$corner.log; exit 1; }; \
+	    [ $$(grep -c '^trim .*charge_peaking_us=' build/trim_supply.$$corner.log) -eq 2 ] \
+	        || { cat build/trim_supply.$$corner.log; exit 1; }; \
+	    grep '^trim ' build/trim_supply.$$corner.log; \
 	done
 
 # the kit's LU.b and wide-metal spacing rules, measured on each drawn block

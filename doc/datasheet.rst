@@ -3,9 +3,12 @@ cocshaper datasheet
 
 cocshaper is a trimmable current-mode semi-Gaussian shaper for one readout channel of a
 radiation-detector front end on IHP SG13G2. It shapes 5 to 500 fC into a CR-(RC)^2 pulse that
-peaks 1.00 us after the charge once trimmed (0.98 us at code 16, tt) and drives 415 mV at
+peaks 1.00 us after a 100 fC charge once trimmed (0.98 us at code 16, tt) and drives 415 mV at
 500 fC into an ADC's 1 pF, on a baseline held at 100 mV. A serial trim register sets the 5-bit
-code that trims the peaking time in production.
+code that trims the peaking time in production. At 5 and 500 fC the trimmed peaking time
+fails the 3 % limit: the pulse peaks earlier as the charge grows, and at the code trimmed at
+100 fC a 5 fC charge peaks at 1.027 to 1.040 us and a 500 fC charge at 0.937 to 0.954 us over
+the process corners at 1.08 to 1.32 V (see Peaking time against charge).
 
 Every figure below is marked by its source:
 
@@ -102,7 +105,8 @@ Peaking time at 100 fC               0.95 to 1.05 us  0.981 us     tt           
 Peaking time at 100 fC               0.80 to 1.25 us  0.974 us     ss_cold             174 ns    extracted
 Peaking time, 30 mismatch samples    0.90 to 1.10 us  0.965 us     tt                  65 ns     extracted
 Peak at 500 fC                       none             415 mV       tt                            extracted
-Peaking time after trim, 27 C        0.97 to 1.03 us  1.001 us     tt                  29 ns     extracted
+Peaking time after trim, 27 C        0.97 to 1.03 us  1.001 us     tt, 100 fC          29 ns     extracted
+Peaking time after trim, 5, 500 fC   0.97 to 1.03 us  0.941 us     ss_cold, 500 fC     missed    extracted
 Peaking drift, -20 to 85 C           within 20 %      +13.5 %      ss_cold at 85 C     6.5 pts   extracted
 INL, 5 to 500 fC                     at most 1 %      0.48 %       ss_cold             0.52 pts  extracted
 Dynamic range, .noise                at least 46 dB   47.30 dB     tt                  1.30 dB   extracted
@@ -135,14 +139,16 @@ DRC violations, kit's KLayout deck   0                0            main rule set
 ===================================  ===============  ===========  ==================  ========  =========
 
 The stretch rows gate nothing: the INL reaches 0.48 % at ss_cold against 0.5 % (met at every
-corner), and the dynamic range 47.30 dB against 52 dB. Three own rows are missed and stay on
-the pending list. The peaking-time span at code 31 reaches -17.3 %, because about 0.3 us of
+corner), and the dynamic range 47.30 dB against 52 dB. Four own rows are missed and stay on
+the pending list. After trim at 100 fC the peaking time fails the 3 % limit at 5 and 500 fC
+at every corner (own row trim_peaking_charge): 1.031 us at 5 fC at each corner, and 0.944,
+0.941 and 0.946 us at 500 fC at tt, ss_cold and ff_hot. The peaking-time span at code 31 reaches -17.3 %, because about 0.3 us of
 the integrators' copy-pole and degeneration delay does not scale with the code while the time
 constants span more than 25 %. The output step for a 20 mV supply step reads 1.11 to 1.43 %;
 the third stage's share alone is 0.95 % at ss_cold. The saturation margin fails at the
 holder's nA mirror copies at ff_hot, and the drawn integrators' copies keep 26 to 40 mV there
-(see the design notes). The peaking time walks by -8.8 % from 5 to 500 fC at tt (1.012 to
-0.923 us, ``linearity``), against a target of 3 %. The routed register's timing and routing
+(see the design notes). At code 16 the peaking time walks by -8.8 % from 5 to 500 fC at tt
+(1.012 to 0.923 us, ``linearity``). The routed register's timing and routing
 figures are the flow's own, and its DRC figure is the kit's KLayout deck run on the routed
 GDS by the flow bench.
 
@@ -193,6 +199,32 @@ code that its fit chooses and the neighbour on the side of the error, keeps the 
 fails if that code is clamped at 0 or 31 or lands more than 3 % from 1.00 us. At tt it keeps
 code 15 at 1.001 us, at 27 C it keeps code 21 on the ss corner and 11 on the ff corner, each
 within 0.1 % of 1.00 us.
+
+Peaking time against charge
+---------------------------
+
+The trim finds its code with a 100 fC charge. Held at that code, a larger charge peaks earlier,
+because the input pole and the copy poles of every stage are weak-inversion nodes that speed
+up with the signal current. The trim bench runs 5 and 500 fC at the trimmed code at every
+corner at 27 C, and ``make trim-supply`` runs the same at 1.08 and 1.32 V. Both ends must lie
+within 0.97 to 1.03 us, and both fail:
+
+=======  ======  ====  ========  ========  ========
+Process  Supply  Code  100 fC    5 fC      500 fC
+=======  ======  ====  ========  ========  ========
+tt       1.08 V  16    0.996 us  1.027 us  0.937 us
+tt       1.20 V  15    1.001 us  1.031 us  0.944 us
+tt       1.32 V  14    1.010 us  1.040 us  0.954 us
+ss       1.08 V  21    1.001 us  1.031 us  0.941 us
+ss       1.32 V  19    0.999 us  1.028 us  0.940 us
+ff       1.08 V  12    0.997 us  1.028 us  0.940 us
+ff       1.32 V  11    1.001 us  1.031 us  0.946 us
+=======  ======  ====  ========  ========  ========
+
+The ss rows use wcs resistors and capacitors, the ff rows bcs ones, all at 27 C, and the code
+is the one trimmed at that supply. The tt 1.20 V row comes from
+``signoff sim signoff/cocshaper.toml trim --corner tt``, the rest from ``make trim-supply``;
+1.08 V on ss and 1.32 V on ff are the ss_cold and ff_hot rows of the sign-off run at 27 C.
 
 Noise
 -----

@@ -51,6 +51,7 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | shape_peaking | 0.80 to 1.25 us | 0.974 us | ss_cold (1.007 at ff_hot) | extracted | met |
 | shape_peaking_mismatch | 0.90 to 1.10 us | 0.965 us | tt, 30 samples | extracted | met |
 | trim_peaking, after trim at 27 C | 0.97 to 1.03 us | 1.001 us | tt (1.0007 to 1.0012) | extracted | met |
+| trim_peaking_charge (own), 5 and 500 fC at the code trimmed at 100 fC | 0.97 to 1.03 us | 0.941 us | ss_cold, 500 fC (1.031 us at 5 fC) | extracted | pending |
 | peaking_drift, -20 to 85 C | within 20 % | +13.5 % | ss_cold at 85 C | extracted | met |
 | inl, 5 to 500 fC | at most 1 % | 0.48 % | ss_cold | extracted | met |
 | dynamic_range | at least 46 dB | 47.30 dB | tt | extracted | met |
@@ -144,7 +145,8 @@ stage's gain compression at its 500 fC peak), `linear-range` (the transconductor
 range against each stage's peak), `supply-split` (idle current by block, and each block's
 share of a 20 mV supply step at `out` with its own supply pin stepped alone, at three corners),
 `headroom` (Vds - Vdsat of every device meant to be saturated, idle and over the 500 fC pulse,
-at ss_cold and ff_hot), `offset-sensitivity` (each transistor's share of the channel's
+at ss_cold and ff_hot), `trim-supply` (the trim bench, with its 5 and 500 fC runs, at 1.08 and
+1.32 V and 27 C on the three process corners), `offset-sensitivity` (each transistor's share of the channel's
 offset), `logic` (the register's testbenches), `flow` (the register through the stock
 OpenROAD flow) and `flow-plot`, `model-records` (INL over 50 charges, the peaking time at
 every code and corner, and pulse trains, on the model), `model-inl` (the model's INL beside the

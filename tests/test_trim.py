@@ -359,12 +359,15 @@ def test_procedure_runs_at_most_four_at_once(capsys):
 @pytest.mark.parametrize("case", [
     "peaking_nan.log", "peaking_garbled.log", "peaking_missing.log", "peaking_twice.log",
 ])
-@pytest.mark.parametrize("bad_code", [8, 24, 16, 31])
-def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
+@pytest.mark.parametrize("bad_code, bad_charge, where", [
+    (8, 100, "code 8"), (24, 100, "code 24"), (16, 100, "code 16"), (31, 100, "code 31"),
+    (16, 5, "code 16, 5 fC"), (16, 500, "code 16, 500 fC"),
+])
+def test_procedure_fails_on_bad_measurement(capsys, case, bad_code, bad_charge, where):
     bad_text = (CASES / case).read_text()
 
     def simulate(code, charge_fc=100):
-        if code == bad_code:
+        if (code, charge_fc) == (bad_code, bad_charge):
             return bad_text + register_lines(code)
         return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
 
@@ -372,7 +375,7 @@ def test_procedure_fails_on_bad_measurement(capsys, case, bad_code):
     assert status == 1
     assert out == []
     assert len(err) == 1
-    assert f"code {bad_code}" in err[0]
+    assert f"{where}:" in err[0]
 
 
 def test_procedure_fails_on_missing_measurement(capsys):
@@ -441,25 +444,6 @@ def test_charge_runs_follow_the_neighbour_step():
     values = trim.run_trim(fake_simulator(curve, charge_calls=charge_calls), "ss_cold")
     assert dict(values)["trim_code"] == 17
     assert sorted(charge_calls) == [(17, 5), (17, 500)]
-
-
-@pytest.mark.parametrize("case", [
-    "peaking_nan.log", "peaking_garbled.log", "peaking_missing.log", "peaking_twice.log",
-])
-@pytest.mark.parametrize("bad_charge", [5, 500])
-def test_procedure_fails_on_bad_charge_measurement(capsys, case, bad_charge):
-    bad_text = (CASES / case).read_text()
-
-    def simulate(code, charge_fc=100):
-        if charge_fc == bad_charge:
-            return bad_text + register_lines(code)
-        return f"peaking_us = {reference_us(code):.6e}\n" + register_lines(code)
-
-    status, out, err = run_main(capsys, simulate)
-    assert status == 1
-    assert out == []
-    assert len(err) == 1
-    assert f"code 16, {bad_charge} fC" in err[0]
 
 
 def test_procedure_fails_when_a_charge_run_fails(capsys):

@@ -37,7 +37,7 @@ The channel runs from 1.08 to 1.32 V on sg13_lv devices over -20 to 85 C.
 
 From the last whole run of the sign-off, `.ci/run` on a clean clone (`make check`: the three
 configurations at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt), which
-took 18 min 35 s on 8 cores. Every channel bench simulates the two drawn integrators,
+took 28 min 19 s on 8 cores. Every channel bench simulates the two drawn integrators,
 cdta_second and cdta_third, extracted from their layouts (capacitance only) and the other
 four blocks from their schematics; that view is marked "extracted" below. The drawn blocks
 are also judged alone in their own configurations. The Verilog-A model is judged against the
@@ -83,14 +83,14 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | trim_span_fast (own), peaking time at code 31 | at most -25 % | -17.3 % | tt | extracted | pending |
 | trim_span_slow (own), peaking time at code 0 | at least 25 % | +142 % | tt | extracted | met |
 
-The channel's configuration ended with `SIGNOFF OPEN` (32 of 35 rows met, the three failures
-on the pending list: the supply step, the saturation margin and the peaking-time span at code
-31), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
+The channel's configuration ended with `SIGNOFF OPEN` (32 of 36 rows met, the four failures
+on the pending list: the peaking time at 5 and 500 fC after trim, the supply step, the
+saturation margin and the peaking-time span at code 31), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
 integrator_tau met at the three corners. The four planted faults were caught: the holder's
 swapped gate labels by shape_peak, the output copy's device count typed short by
 shape_peak_tt (57.0 mV), the register's load edge that also shifts by logic_bench (8,944
 failures), and a typo in the third CDTA's common-centroid order by LVS. The project's own LU.b
-and wide-metal spacing check passed on both layouts, and 371 tests passed.
+and wide-metal spacing check passed on both layouts, and 384 tests passed.
 Stretch rows, which gate nothing: INL 0.48 % against 0.5 % (met), dynamic range 47.30 dB
 against 52 dB (missed).
 

@@ -44,10 +44,15 @@ vdd, vss   supply      1.08 to 1.32 V
 =========  ==========  ================================================================
 
 ``trim4`` is the most significant bit. The SPICE subcircuit is
-``cocshaper in out iref trim4 trim3 trim2 trim1 trim0 vdd vss``. After a supply ramp the
-baseline holder runs in a fast mode until about 91 us after the ramp starts, and the channel
-is ready from 100 us. The code must be static during a pulse. After a code change the
-baseline settles with the holder's time constant (about 360 us at tt).
+``cocshaper in out iref trim4 trim3 trim2 trim1 trim0 vdd vss``. After a supply ramp from
+zero in 20 us or less, the baseline holder runs in a fast mode until about 91 us after the
+ramp starts, and the channel is ready from 100 us. A slower ramp (300 us or 1 ms) or a return
+after a short power-down (20 us) fails this: the fast mode is a timer that starts with the
+ramp, so it ends before the chain has settled, and the baseline then settles at the holder's
+slow rate, 1.5 to 2.5 ms after a 1 ms ramp ends. These cases come from scratch runs of the
+channel, not kept as benches; the start-up bench ramps from zero in 20 us. The code must be
+static during a pulse. After a code change the baseline settles with the holder's time
+constant (about 360 us at tt).
 
 Trim register
 -------------
@@ -96,47 +101,47 @@ Performance
 Code 16 unless a figure names another. Worst is the figure nearest its limit over the row's
 corners, and the margin is its distance to that limit.
 
-===================================  ===============  ===========  ==================  ========  =========
-Figure                               Limit            Worst        Where               Margin    Source
-===================================  ===============  ===========  ==================  ========  =========
-Peak at 100 fC                       72 to 88 mV      85.3 mV      tt                  2.7 mV    extracted
-Peak at 100 fC                       60 to 100 mV     89.2 mV      ss_cold             10.8 mV   extracted
-Peaking time at 100 fC               0.95 to 1.05 us  0.981 us     tt                  31 ns     extracted
-Peaking time at 100 fC               0.80 to 1.25 us  0.974 us     ss_cold             174 ns    extracted
-Peaking time, 30 mismatch samples    0.90 to 1.10 us  0.965 us     tt                  65 ns     extracted
-Peak at 500 fC                       none             415 mV       tt                            extracted
-Peaking time after trim, 27 C        0.97 to 1.03 us  1.001 us     tt, 100 fC          29 ns     extracted
-Peaking time after trim, 5, 500 fC   0.97 to 1.03 us  0.941 us     ss_cold, 500 fC     missed    extracted
-Peaking drift, -20 to 85 C           within 20 %      +13.5 %      ss_cold at 85 C     6.5 pts   extracted
-INL, 5 to 500 fC                     at most 1 %      0.48 %       ss_cold             0.52 pts  extracted
-Dynamic range, .noise                at least 46 dB   47.30 dB     tt                  1.30 dB   extracted
-Output noise, 1 kHz to 100 MHz       none             1.80 mV rms  tt                            extracted
-Baseline offset, sigma               at most 3.33 %   0.50 %       tt, 30 samples      2.83 pts  extracted
-Baseline, mean and 3 sigma           within 10 %      1.65 %       tt, 30 samples      8.4 pts   extracted
-Baseline at each corner              within 3.33 %    -1.15 %      ff_hot              2.2 pts   extracted
-Supply power at 1.2 V                at most 150 uW   123.5 uW     tt                  26.5 uW   extracted
-Input loop phase margin              at least 45 deg  49.9 deg     ss_cold, 20 uA      4.9 deg   extracted
-Integrator loop phase margin         at least 45 deg  72.0 deg     ff_hot              27.0 deg  extracted
-Holder loop phase margin             at least 45 deg  89.1 deg     ff_hot              44.1 deg  extracted
-Peak after a supply ramp             60 to 100 mV     89.1 mV      ss_cold             10.9 mV   extracted
-Baseline after a supply ramp         within 1 %       -0.39 %      ss_cold             0.61 pts  extracted
-Output step for a 20 mV supply step  at most 1 %      1.43 %       ss_cold             missed    extracted
-Saturation margin, every device      at least 50 mV   -90 mV       ff_hot              missed    extracted
-Output stage pole                    at most 50 ns    46.8 ns      ss_cold             3.2 ns    extracted
-tau span on C/G, code 16 to 31       at most -25 %    -25.3 %      tt, second          0.3 pts   extracted
-tau span on C/G, code 16 to 0        at least 25 %    +221 %       tt, second          large     extracted
-Peaking-time span, code 16 to 31     at most -25 %    -17.3 %      tt                  missed    extracted
-Peaking-time span, code 16 to 0      at least 25 %    +142 %       tt                  large     extracted
-tau = C/G of cdta_second             0.30 to 0.62 us  0.364 us     ff_hot              64 ns     extracted
-tau = C/G of cdta_third              0.30 to 0.62 us  0.354 us     ff_hot              54 ns     extracted
-Model peak against transistors       within 3 %       +1.43 %      ss_cold             1.57 pts  model
-Register bench failures              0                0            4,000 transactions            RTL
-Unknown outputs after reset          0                0            Icarus                        RTL
-Setup slack, 20 ns sclk              at least 0       7.19 ns      slow                7.19 ns   routed
-Hold slack                           at least 0       0.18 ns      fast                0.18 ns   routed
-Routing violations                   0                0            detailed route                routed
-DRC violations, kit's KLayout deck   0                0            main rule set                 routed
-===================================  ===============  ===========  ==================  ========  =========
+===================================  ===============  ===========  =====================  ========  =========
+Figure                               Limit            Worst        Where                  Margin    Source
+===================================  ===============  ===========  =====================  ========  =========
+Peak at 100 fC                       72 to 88 mV      85.3 mV      tt                     2.7 mV    extracted
+Peak at 100 fC                       60 to 100 mV     89.2 mV      ss_cold                10.8 mV   extracted
+Peaking time at 100 fC               0.95 to 1.05 us  0.981 us     tt                     31 ns     extracted
+Peaking time at 100 fC               0.80 to 1.25 us  0.974 us     ss_cold                174 ns    extracted
+Peaking time, 30 mismatch samples    0.90 to 1.10 us  0.965 us     tt                     65 ns     extracted
+Peak at 500 fC                       none             415 mV       tt                               extracted
+Peaking time after trim, 27 C        0.97 to 1.03 us  1.001 us     tt, 100 fC             29 ns     extracted
+Peaking time after trim, 5, 500 fC   0.97 to 1.03 us  0.941 us     ss_cold, 500 fC        missed    extracted
+Peaking drift, -20 to 85 C           within 20 %      +13.5 %      ss_cold at 85 C        6.5 pts   extracted
+INL, 5 to 500 fC                     at most 1 %      0.48 %       ss_cold                0.52 pts  extracted
+Dynamic range, .noise                at least 46 dB   47.30 dB     tt                     1.30 dB   extracted
+Output noise, 1 kHz to 100 MHz       none             1.80 mV rms  tt                               extracted
+Baseline offset, sigma               at most 3.33 %   0.50 %       tt, 30 samples         2.83 pts  extracted
+Baseline, mean and 3 sigma           within 10 %      1.65 %       tt, 30 samples         8.4 pts   extracted
+Baseline at each corner              within 3.33 %    -1.15 %      ff_hot                 2.2 pts   extracted
+Supply power at 1.2 V                at most 150 uW   123.5 uW     tt                     26.5 uW   extracted
+Input loop phase margin              at least 45 deg  49.9 deg     ss_cold, 20 uA         4.9 deg   extracted
+Integrator loop phase margin         at least 45 deg  72.0 deg     ff_hot                 27.0 deg  extracted
+Holder loop phase margin             at least 45 deg  89.1 deg     ff_hot                 44.1 deg  extracted
+Peak after a supply ramp             60 to 100 mV     89.1 mV      ss_cold, 20 us ramp    10.9 mV   extracted
+Baseline after a supply ramp         within 1 %       -0.39 %      ss_cold, 20 us ramp    0.61 pts  extracted
+Output step for a 20 mV supply step  at most 1 %      1.43 %       ss_cold                missed    extracted
+Saturation margin, every device      at least 50 mV   -90 mV       ff_hot                 missed    extracted
+Output stage pole                    at most 50 ns    46.8 ns      ss_cold                3.2 ns    extracted
+tau span on C/G, code 16 to 31       at most -25 %    -25.3 %      tt, second             0.3 pts   extracted
+tau span on C/G, code 16 to 0        at least 25 %    +221 %       tt, second             large     extracted
+Peaking-time span, code 16 to 31     at most -25 %    -17.3 %      tt                     missed    extracted
+Peaking-time span, code 16 to 0      at least 25 %    +142 %       tt                     large     extracted
+tau = C/G of cdta_second             0.30 to 0.62 us  0.364 us     ff_hot                 64 ns     extracted
+tau = C/G of cdta_third              0.30 to 0.62 us  0.354 us     ff_hot                 54 ns     extracted
+Model peak against transistors       within 3 %       +1.43 %      ss_cold                1.57 pts  model
+Register bench failures              0                0            4,000 transactions               RTL
+Unknown outputs after reset          0                0            Icarus                           RTL
+Setup slack, 20 ns sclk              at least 0       7.19 ns      slow                   7.19 ns   routed
+Hold slack                           at least 0       0.18 ns      fast                   0.18 ns   routed
+Routing violations                   0                0            detailed route                   routed
+DRC violations, kit's KLayout deck   0                0            main rule set                    routed
+===================================  ===============  ===========  =====================  ========  =========
 
 The stretch rows gate nothing: the INL reaches 0.48 % at ss_cold against 0.5 % (met at every
 corner), and the dynamic range 47.30 dB against 52 dB. Four own rows are missed and stay on

@@ -230,7 +230,8 @@ plan was worked by hand (B1 to B4).
      - serious
      - The holder comes out of a ramp on its own and quickly.
      - ``startup`` (startup_peak, own row startup_baseline)
-     - met: baseline within 0.3 %, peak 74 to 88 mV
+     - met for a ramp from zero in 20 us: baseline -0.39 %, peak 89.1 mV (worst, ss_cold);
+       a 300 us or 1 ms ramp or a 20 us power-down is not covered (datasheet, Ports)
    * - B2
      - With gm Rs/2 = 0.5 and N0 = 8, code 31 reaches only -24 to -26 % of tau.
      - serious

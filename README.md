@@ -60,7 +60,7 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | input_loop_margin, idle and 20 uA | at least 45 deg | 49.9 deg | ss_cold at 20 uA | extracted | met |
 | integrator_loop_margin | at least 45 deg | 72.0 deg | ff_hot | extracted | met |
 | baseline_loop_margin | at least 45 deg | 89.1 deg | ff_hot | extracted | met |
-| startup_peak, after a supply ramp | 60 to 100 mV | 89.1 mV | ss_cold | extracted | met |
+| startup_peak, after a supply ramp | 60 to 100 mV | 89.1 mV | ss_cold, 20 us ramp from zero | extracted | met |
 | integrator_tau, cdta_second | 0.30 to 0.62 us | 0.364 us | ff_hot (to 0.375) | extracted | met |
 | integrator_tau, cdta_third | 0.30 to 0.62 us | 0.354 us | ff_hot (to 0.364) | extracted | met |
 | model_agreement, model peak against the channel | within 3 % | +1.43 % | ss_cold (+1.07 tt, -0.82 ff_hot) | model | met |
@@ -72,7 +72,7 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 | flow_drc (own), kit's KLayout DRC on the routed GDS | 0 | 0 | main rule set | routed | met |
 | baseline_level (own), mean and 3 sigma | within 10 % | 1.65 % | tt, 30 samples | extracted | met |
 | baseline_level_corners (own) | within 3.333 % | -1.15 % | ff_hot | extracted | met |
-| startup_baseline (own) | within 1 % | -0.39 % | ss_cold | extracted | met |
+| startup_baseline (own) | within 1 % | -0.39 % | ss_cold, 20 us ramp from zero | extracted | met |
 | supply_step (own), 20 mV at idle | at most 1 % | 1.43 % | ss_cold (1.25 tt, 1.11 ff_hot) | extracted | pending |
 | saturation_margin (own), Vds - Vdsat | at least 50 mV | -90 mV | ff_hot (15 ss_cold, -7 tt) | extracted | pending |
 | output_pole_schematic (own), output stage's pole | at most 50 ns | 46.8 ns | ss_cold (46.2 tt, 46.6 ff_hot) | extracted | met |

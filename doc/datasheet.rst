@@ -147,9 +147,9 @@ The stretch rows gate nothing: the INL reaches 0.48 % at ss_cold against 0.5 % (
 corner), and the dynamic range 47.30 dB against 52 dB. Four own rows are missed and stay on
 the pending list. After trim at 100 fC the peaking time fails the 3 % limit at 5 and 500 fC
 at every corner (own row trim_peaking_charge): 1.031 us at 5 fC at each corner, and 0.944,
-0.941 and 0.946 us at 500 fC at tt, ss_cold and ff_hot. The peaking-time span at code 31 reaches -17.3 %, because about 0.3 us of
-the integrators' copy-pole and degeneration delay does not scale with the code while the time
-constants span more than 25 %. The output step for a 20 mV supply step reads 1.11 to 1.43 %;
+0.941 and 0.946 us at 500 fC at tt, ss_cold and ff_hot. The peaking-time span at code 31
+reaches -17.3 %, because about 0.3 us of the integrators' copy-pole and degeneration delay
+does not scale with the code while the time constants span more than 25 %. The output step for a 20 mV supply step reads 1.11 to 1.43 %;
 the third stage's share alone is 0.95 % at ss_cold. The saturation margin fails at the
 holder's nA mirror copies at ff_hot, and the drawn integrators' copies keep 26 to 40 mV there
 (see the design notes). At code 16 the peaking time walks by -8.8 % from 5 to 500 fC at tt

@@ -85,21 +85,10 @@ def test_netlist_loads_in_ngspice(tmp_path):
     assert netlist(CASES / "diode_load.sch", tmp_path).returncode == 0
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
-    deck = tmp_path / "load.cir"
-    deck.write_text(f"""diode_load in ngspice
-.lib {models}/models/cornerMOSlv.lib mos_tt
-.lib {models}/models/cornerRES.lib res_typ
-.include {tmp_path}/diode_load.spice
-Vtop top 0 1.2
-Xdut top 0 diode_load
-.control
-op
-print i(vtop)
-.endc
-.end
-""")
+    (tmp_path / "models").symlink_to(models / "models")
+    deck = shutil.copy(CASES / "diode_load_op.cir", tmp_path / "load.cir")
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment,
+    result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     current = float(re.search(r"^i\(vtop\) = (\S+)", result.stdout, re.M).group(1))

@@ -85,12 +85,13 @@ channel at each corner, the trim register in Icarus and after the stock OpenROAD
 
 The channel's configuration ended with `SIGNOFF OPEN` (32 of 36 rows met, the four failures
 on the pending list: the peaking time at 5 and 500 fC after trim, the supply step, the
-saturation margin and the peaking-time span at code 31), and both drawn blocks with `SIGNOFF PASS`: zero DRC errors, an LVS match and
-integrator_tau met at the three corners. The four planted faults were caught: the holder's
-swapped gate labels by shape_peak, the output copy's device count typed short by
-shape_peak_tt (57.0 mV), the register's load edge that also shifts by logic_bench (8,944
-failures), and a typo in the third CDTA's common-centroid order by LVS. The project's own LU.b
-and wide-metal spacing check passed on both layouts, and 384 tests passed.
+saturation margin and the peaking-time span at code 31), and both drawn blocks with
+`SIGNOFF PASS`: zero DRC errors, an LVS match and integrator_tau met at the three corners.
+The four planted faults were caught: the holder's swapped gate labels by shape_peak, the
+output copy's device count typed short by shape_peak_tt (57.0 mV), the register's load edge
+that also shifts by logic_bench (8,944 failures), and a typo in the third CDTA's
+common-centroid order by LVS. The project's own LU.b and wide-metal spacing check passed on
+both layouts, and 384 tests passed.
 Stretch rows, which gate nothing: INL 0.48 % against 0.5 % (met), dynamic range 47.30 dB
 against 52 dB (missed).
 
